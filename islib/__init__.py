@@ -1,0 +1,1 @@
+"""Islib: layout primitives for SKY130 on klayout.db."""

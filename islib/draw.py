@@ -1,0 +1,98 @@
+"""Drawing helpers on klayout.db, in integer nanometres."""
+
+import klayout.db as kdb
+
+from islib.tech import DBU, GRID, LAYERS, RULES
+
+NM_GRID = round(GRID / DBU)
+
+
+def nm(value_um):
+    """A length in um as whole nanometres on the manufacturing grid."""
+    value = round(value_um / DBU)
+    if value % NM_GRID:
+        raise ValueError(f"{value_um} um is off the {GRID} um grid")
+    return value
+
+
+def rule(name):
+    return nm(RULES[name])
+
+
+def floor_grid(value):
+    return value - value % NM_GRID
+
+
+def cut_positions(start, stop, size, space):
+    """Lower edges of the most cuts of `size` at `space` that fit in [start, stop], centred."""
+    count = (stop - start + space) // (size + space)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    first = start + floor_grid((stop - start - span) // 2)
+    return [first + index * (size + space) for index in range(count)]
+
+
+class Canvas:
+    """One klayout.db cell with layer lookup, boxes and port labels."""
+
+    def __init__(self, name):
+        self.layout = kdb.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self.pins = {}
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            layer, datatype = LAYERS[name]
+            self._layers[name] = self.layout.layer(layer, datatype)
+        return self._layers[name]
+
+    def box(self, layer, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise ValueError(f"empty {layer} box {left},{bottom},{right},{top}")
+        for value in (left, bottom, right, top):
+            if value % NM_GRID:
+                raise ValueError(f"{layer} box edge {value} nm is off grid")
+        shape = kdb.Box(left, bottom, right, top)
+        self.cell.shapes(self.layer(layer)).insert(shape)
+        return shape
+
+    def port(self, name, metal, left, bottom, right, top):
+        """Pin shape and text label on a metal, in the top cell."""
+        self.box(metal, left, bottom, right, top)
+        self.box(f"{metal}_pin", left, bottom, right, top)
+        centre = kdb.Point((left + right) // 2, (bottom + top) // 2)
+        self.cell.shapes(self.layer(f"{metal}_label")).insert(kdb.Text(name, kdb.Trans(centre)))
+        self.pins.setdefault(name, []).append((metal, kdb.Box(left, bottom, right, top)))
+
+    def contacts(self, cut, left, bottom, right, top):
+        """Square cuts of one kind filling a box at the kit's size and spacing."""
+        size, space = {"licon": ("licon.1", "licon.2"), "mcon": ("mcon.1", "mcon.2")}[cut]
+        size, space = rule(size), rule(space)
+        xs = cut_positions(left, right, size, space)
+        ys = cut_positions(bottom, top, size, space)
+        if not xs or not ys:
+            raise ValueError(f"no {cut} fits in {left},{bottom},{right},{top}")
+        for x in xs:
+            for y in ys:
+                self.box(cut, x, y, x + size, y + size)
+        return xs, ys
+
+    def region(self, layer):
+        return kdb.Region(self.cell.begin_shapes_rec(self.layer(layer)))
+
+    def bbox(self):
+        return self.cell.bbox()
+
+    def move_to_origin(self):
+        """Shift every shape and pin so that the bounding box starts at 0,0."""
+        box = self.cell.bbox()
+        shift = kdb.Trans(-box.left, -box.bottom)
+        self.cell.transform(shift)
+        for name, shapes in self.pins.items():
+            self.pins[name] = [(metal, shape.transformed(shift)) for metal, shape in shapes]
+
+    def write(self, path):
+        self.layout.write(str(path))
