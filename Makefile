@@ -8,7 +8,7 @@ SOURCES := $(wildcard islib/*.py) pyproject.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv gds netlists lef views check test signoff update-views clean
+.PHONY: all venv gds netlists lef check test signoff update-views sweep clean
 
 all: venv gds netlists lef
 
@@ -45,6 +45,11 @@ test: all
 
 signoff: all
 	signoff run signoff/lna.toml
+
+# DRC and LVS of MOS arrays at the edges of their limits, outside CI
+sweep: venv
+	$(PY) studies/mos_sweep/cases.py build/sweep
+	signoff run studies/mos_sweep/mos_sweep.toml --only drc,lvs
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the request, the specification and the plan. Each finding below is a failing case that they worked through, with its severity, the fix that the plan now carries, and the test or run that covers it. A finding whose test does not exist yet says so, and the part it belongs to stays in ``signoff/pending``.
+Before any design work, the plan went through a design review that had only the request, the specification and the plan to go on. Each finding below is a failing case worked through the plan, with its severity, the fix that the plan now carries, and the test or run that covers it. A finding whose test does not exist yet says so, and the part it belongs to stays in ``signoff/pending``.
 
 First review
 ------------

@@ -76,8 +76,10 @@ DEVICES = {
     "pfet_01v8": "sky130_fd_pr__pfet_01v8",
 }
 
-# Model bins that the kit's ngspice library covers for the 1.8 V devices
-MOS_W_RANGE = (0.42, 100.0)
+# Finger sizes. The model bins start at 0.42 um and end far above 10 um, but the body
+# tap runs along one side only, so a wider finger leaves diffusion more than 15 um from
+# its tap (LU.2, LU.3).
+MOS_W_RANGE = (0.42, 10.0)
 MOS_L_RANGE = (0.15, 20.0)
 
 

@@ -11,7 +11,7 @@ def make(**changes):
 
 @pytest.mark.parametrize("field, value, limit", [
     ("w", 0.415, "0.42"),
-    ("w", 100.005, "100.0"),
+    ("w", 10.005, "10.0"),
     ("l", 0.145, "0.15"),
     ("l", 20.005, "20.0"),
     ("fingers", 0, "1 to 200"),
@@ -31,7 +31,7 @@ def test_value_just_past_limit(field, value, limit):
 
 
 @pytest.mark.parametrize("field, value", [
-    ("w", 0.42), ("w", 100.0), ("l", 0.15), ("l", 20.0),
+    ("w", 0.42), ("w", 10.0), ("l", 0.15), ("l", 20.0),
     ("fingers", 1), ("fingers", 200), ("multiplier", 64), ("dummies", 4),
 ])
 def test_value_at_limit(field, value):
