@@ -70,3 +70,33 @@ First review
      - minor
      - The router divides the electromigration limits by 3.1.
      - Not written yet: a router test with a current just past a width step.
+
+Second review
+-------------
+
+A second design review read the plan and the specification and found two more cases. Each was run as the shortest device-level simulation that shows it, in ``studies/review2`` (one block at one corner, ideal passives). Both hold, and the study found a third case on the way. The LNA is not built yet, so each case stands as a rule for the LNA schematic and on a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - M2 stacked on X1 has no headroom for its gate bias. X1 is the V_GS of the M1 NMOS at 4.5 mA (0.96 V at ss_cold), and M2 at 1 mA and I_D/g_m = 0.25 V needs a V_GS of 0.99 to 1.12 V, with its threshold at 0.54 to 0.72 V rather than 0.5 V. VG2 is 1.83 to 2.08 V over the corners (``case1_x1``, ``case1_m2``), above the 1.5 V that the pin rule allows and above VDD.
+     - blocks the reference pin rule
+     - In the LNA schematic, X1 drives the source of M2 through a MiM capacitor, and an NMOS sink holds that source near 0.3 V. With the source at 0.3 V, VG2 is 1.33 to 1.41 V at every corner (``case1_fix``, 0.095 V to spare at ss_hot). An 80 µm sink at L = 0.3 µm keeps its V_DSsat under 0.2 V, and by a hand estimate at tt it adds about 0.17 of M2's noise share at RFOUT. The NF budget counts the sink and the capacitor's bottom plate.
+     - ``studies/review2`` (run outside CI). Not written yet: the supply bench with its pin test at every corner, on row ``islib:bench:supply``.
+   * - 13
+     - The input cannot hold the M1 and M3 that the NF and the cancellation need. At tt, M1 sized for g_m1 = 60 mS on 3.5 mA takes 0.48 pF and reaches only R_in = 71 Ω, and a 55 mS M3 at 5 mA takes 0.92 pF with current reuse or 0.96 pF as a cascoded NMOS. With the DC-block plate and the extraction allowance the input holds 2.02 pF against the 1.2 pF budget, so S11 at 1.5 GHz is -7.3 dB at R_in = 50 Ω (``case2_m1``, ``case2_m3``, ``case2_m3_reuse``).
+     - blocks s11
+     - None yet. The LNA schematic must size M1, M2 and M3 together on the schematic, with every gate capacitance counted, before its layout starts. The suggested fallback of a cascoded NMOS-only M3 does not help, because it takes no less capacitance at 5 mA.
+     - ``studies/review2`` (run outside CI, tt only). Not written yet: the ac bench on the schematic at every corner, on row ``lna:spec:s11``.
+   * - 14
+     - The head device of the plan has no room at tt. With an ideal 3.5 mA head current, the PMOS source of the 90/180 µm M1 sits at 1.86 V, above VDD, and at 1.76 V for the 60 mS sizing, which leaves 42 mV for a real device (``case2_m1``).
+     - blocks the head-device option
+     - None yet. The LNA schematic holds the M1 current with the other option of the plan (the AC-coupled PMOS gate biased from a replica) unless a head device is shown to fit at every corner.
+     - ``studies/review2`` (run outside CI, tt only). Not written yet: the supply and ac benches at ss_cold and ff_hot, on row ``lna:spec:s11``.

@@ -44,4 +44,4 @@ Each has one dummy finger at each end and ports D, G, S and B. The 0.3 µm cells
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases; `tests/cases/` holds inputs we write, `tests/fixtures/` files from elsewhere |
 | `doc/` | the design review table |
-| `studies/` | short simulation studies run outside CI |
+| `studies/` | short studies run outside CI: `mos_sweep` (DRC and LVS at the edges of the Mos limits) and `review2` (device runs for the second design review) |
