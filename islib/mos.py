@@ -70,6 +70,20 @@ def source_drain_nets(regions):
     return ["S" if index % 2 == 0 else "D" for index in range(regions)]
 
 
+def _poly_bar(canvas, centres, mid):
+    """Horizontal poly bar joining finger tops, with a licon over each finger and li along it."""
+    half = rule("licon.1") // 2
+    bar_left = centres[0] - half - rule("licon.8")
+    bar_right = centres[-1] + half + rule("licon.8")
+    canvas.box("poly", bar_left, mid - half - rule("licon.8a"), bar_right, mid + half + rule("licon.8a"))
+    for x in centres:
+        canvas.box("licon", x - half, mid - half, x + half, mid + half)
+    npc = rule("npc.encl")
+    canvas.box("npc", centres[0] - half - npc, mid - half - npc, centres[-1] + half + npc, mid + half + npc)
+    canvas.box("li", centres[0] - half - rule("li.5"), mid - half, centres[-1] + half + rule("li.5"), mid + half)
+    return bar_left, bar_right
+
+
 def draw(mos: Mos, name: str) -> Canvas:
     canvas = Canvas(name)
     width = nm(mos.w)
@@ -77,20 +91,17 @@ def draw(mos: Mos, name: str) -> Canvas:
     half_licon = rule("licon.1") // 2
     half_m1 = rule("mcon.1") // 2 + rule("met1.4")
 
-    # active strip and the dummy islands beside it
+    # Dummies sit on diffusion of their own, because every terminal of a dummy goes to
+    # the body rail while the active strip ends on S or D.
     gate_left, columns, length = _diffusion_plan(mos.active, gate)
     dummy_left, dummy_columns, dummy_length = _diffusion_plan(mos.dummies, gate)
-    islands = [
-        (-rule("difftap.3") - dummy_length, [x - rule("difftap.3") - dummy_length for x in dummy_left],
-         [x - rule("difftap.3") - dummy_length for x in dummy_columns]),
-        (length + rule("difftap.3"), [x + length + rule("difftap.3") for x in dummy_left],
-         [x + length + rule("difftap.3") for x in dummy_columns]),
-    ]
-    canvas.box("diff", 0, 0, length, width)
-    for start, _, _ in islands:
+    left_edge = -rule("difftap.3") - dummy_length
+    right_edge = length + rule("difftap.3") + dummy_length
+    islands = []
+    for start in (left_edge, length + rule("difftap.3")):
         canvas.box("diff", start, 0, start + dummy_length, width)
-    left_edge = islands[0][0]
-    right_edge = islands[1][0] + dummy_length
+        islands.append(([x + start for x in dummy_left], [x + start for x in dummy_columns]))
+    canvas.box("diff", 0, 0, length, width)
 
     # contact columns: licons along the width, li over them, mcons for the active ones
     licon_ys = cut_positions(rule("licon.5c"), width - rule("licon.5c"), rule("licon.1"), rule("licon.2"))
@@ -126,37 +137,21 @@ def draw(mos: Mos, name: str) -> Canvas:
             canvas.box("met1", x - half_m1, source_bottom, x + half_m1, m1_top)
 
     # gate fingers up to a contacted poly bar under the gate strap
-    bar_half = half_licon + rule("licon.8a")
     for left in gate_left:
         canvas.box("poly", left, -rule("poly.8"), left + gate, gate_mid)
-    bar_left = gate_left[0] + gate // 2 - half_licon - rule("licon.8")
-    bar_right = gate_left[-1] + gate // 2 + half_licon + rule("licon.8")
-    canvas.box("poly", bar_left, gate_mid - bar_half, bar_right, gate_mid + bar_half)
+    bar_left, bar_right = _poly_bar(canvas, [left + gate // 2 for left in gate_left], gate_mid)
     for left in gate_left:
         x = left + gate // 2
-        canvas.box("licon", x - half_licon, gate_mid - half_licon, x + half_licon, gate_mid + half_licon)
         canvas.box("mcon", x - half_licon, gate_mid - half_licon, x + half_licon, gate_mid + half_licon)
-    npc = rule("npc.encl")
-    canvas.box("npc", bar_left + rule("licon.8") - npc, gate_mid - half_licon - npc,
-               bar_right - rule("licon.8") + npc, gate_mid + half_licon + npc)
-    canvas.box("li", bar_left + rule("licon.8") - rule("li.5"), gate_mid - half_licon,
-               bar_right - rule("licon.8") + rule("li.5"), gate_mid + half_licon)
 
     # dummies: fingers tied by a poly bar above the island, and li down to the body tap
     dummy_mid = width + rule("licon.9") + half_licon
     tap_mid = (body_bottom + body_top) // 2
     tap_half = half_licon + rule("licon.5c")
-    for _, gates, centres in islands:
+    for gates, centres in islands:
         for left in gates:
             canvas.box("poly", left, -rule("poly.8"), left + gate, dummy_mid)
-        dummy_bar_left = gates[0] + gate // 2 - half_licon - rule("licon.8")
-        dummy_bar_right = gates[-1] + gate // 2 + half_licon + rule("licon.8")
-        canvas.box("poly", dummy_bar_left, dummy_mid - bar_half, dummy_bar_right, dummy_mid + bar_half)
-        for left in gates:
-            x = left + gate // 2
-            canvas.box("licon", x - half_licon, dummy_mid - half_licon, x + half_licon, dummy_mid + half_licon)
-        canvas.box("npc", dummy_bar_left + rule("licon.8") - npc, dummy_mid - half_licon - npc,
-                   dummy_bar_right - rule("licon.8") + npc, dummy_mid + half_licon + npc)
+        _poly_bar(canvas, [left + gate // 2 for left in gates], dummy_mid)
         canvas.box("li", centres[0] - half_licon, dummy_mid - half_licon,
                    centres[-1] + half_licon, dummy_mid + half_licon)
         for x in centres:
@@ -165,10 +160,8 @@ def draw(mos: Mos, name: str) -> Canvas:
             canvas.box("li", x - half_licon, tap_mid - half_licon, x + half_licon, dummy_mid + half_licon)
 
     # body tap strip under the body rail
-    tap_left = left_edge
-    tap_right = right_edge
-    canvas.box("tap", tap_left, tap_mid - tap_half, tap_right, tap_mid + tap_half)
-    tap_xs = cut_positions(tap_left + rule("licon.7"), tap_right - rule("licon.7"),
+    canvas.box("tap", left_edge, tap_mid - tap_half, right_edge, tap_mid + tap_half)
+    tap_xs = cut_positions(left_edge + rule("licon.7"), right_edge - rule("licon.7"),
                            rule("licon.1"), rule("licon.2"))
     for x in tap_xs:
         canvas.box("licon", x, tap_mid - half_licon, x + rule("licon.1"), tap_mid + half_licon)
@@ -184,18 +177,17 @@ def draw(mos: Mos, name: str) -> Canvas:
     implant = rule("nsd.5a")
     boundary = floor_grid((tap_mid + tap_half) // 2)
     canvas.box(well_side, left_edge - implant, boundary, right_edge + implant, width + implant)
-    canvas.box(tap_side, tap_left - implant, tap_mid - tap_half - implant, tap_right + implant, boundary)
+    canvas.box(tap_side, left_edge - implant, tap_mid - tap_half - implant, right_edge + implant, boundary)
     if mos.is_p:
         enclosure = max(rule("difftap.8"), rule("difftap.10"))
         canvas.box("nwell", left_edge - enclosure, tap_mid - tap_half - enclosure,
-                   right_edge + enclosure, max(width, dummy_mid + bar_half) + enclosure)
+                   right_edge + enclosure, width + enclosure)
 
     # ports on met1 straps
     drain_x = [x for x, net in zip(columns, nets) if net == "D"]
     source_x = [x for x, net in zip(columns, nets) if net == "S"]
     canvas.port("G", "met1", bar_left, gate_bottom, bar_right, gate_top)
-    if drain_x:
-        canvas.port("D", "met1", drain_x[0] - half_m1, drain_bottom, drain_x[-1] + half_m1, drain_top)
+    canvas.port("D", "met1", drain_x[0] - half_m1, drain_bottom, drain_x[-1] + half_m1, drain_top)
     canvas.port("S", "met1", source_x[0] - half_m1, source_bottom, source_x[-1] + half_m1, source_top)
     canvas.port("B", "met1", mcon_xs[0] - rule("met1.4"), body_bottom,
                 mcon_xs[-1] + rule("mcon.1") + rule("met1.4"), body_top)
