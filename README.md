@@ -2,7 +2,7 @@
 
 Islib is a Python library of layout primitives for SKY130, drawn with klayout.db, and the wide-band noise-cancelling LNA that will be built from them. Each cell is a frozen dataclass. A generator draws its GDS from the dataclass, and writers type its SPICE netlist and its LEF from the same dataclass. Make builds every view from source, and the sign-off command `signoff` judges DRC, LVS, extraction and the specification on what make has built.
 
-The first cells are MOS finger arrays. The fingers share one diffusion strip, with the gate strap on top, the drain strap under it, the source strap below the strip and the body rail with its tap at the bottom. Every strap is on met1 and carries its port label. One or more dummy fingers sit on their own diffusion at each end, with gate, source, drain and body all on the body rail, so LVS drops them as shorted devices. The nfet gets a ptap and the pfet an ntap inside its n-well.
+The first cells are MOS finger arrays. The fingers share one diffusion strip, with the gate strap on top, the drain strap under it, the source strap below the strip and the body rail with its tap at the bottom. Every strap is on met1 and carries its port label. One or more dummy fingers sit on their own diffusion at each end, with gate, source, drain and body all on the body rail. The netlist lists the dummies too, each with all four terminals on B, so layout and schematic carry the same devices. The nfet gets a ptap and the pfet an ntap inside its n-well.
 
 ## Set-up
 
