@@ -9,9 +9,15 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def _junction(width, share, w):
-    """Area and perimeter of one finger's part of a source or drain region, in um."""
-    return width * w / share, (2 * width + w) / share
+def _junction(width, end, w):
+    """Area and perimeter of one finger's part of a source or drain region, in um.
+
+    The perimeter leaves out the gate edges. An end region has its outer edge as well
+    and belongs to one finger, an inner region is shared by two.
+    """
+    if end:
+        return width * w, 2 * width + w
+    return width * w / 2, width
 
 
 def mos_instances(mos: Mos, drain="D", gate="G", source="S", body="B", prefix="M"):
@@ -24,8 +30,7 @@ def mos_instances(mos: Mos, drain="D", gate="G", source="S", body="B", prefix="M
     for index in range(mos.active):
         sides = {}
         for region in (index, index + 1):
-            share = 1 if region in (0, last) else 2
-            sides[kinds[region]] = _junction(widths[region], share, mos.w)
+            sides[kinds[region]] = _junction(widths[region], region in (0, last), mos.w)
         (ad, pd), (as_, ps) = sides["D"], sides["S"]
         lines.append(
             f"X{prefix}{index} {nets['D']} {gate} {nets['S']} {body} {mos.model} "

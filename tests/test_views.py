@@ -32,6 +32,9 @@ def test_junction_split():
     assert float(first["as"]) == pytest.approx(0.285 * 2)
     assert float(first["ad"]) == pytest.approx(0.28 * 2 / 2)
     assert float(middle["as"]) == pytest.approx(0.28 * 2 / 2)
+    assert float(first["ps"]) == pytest.approx(2 * 0.285 + 2)
+    assert float(first["pd"]) == pytest.approx(0.28)
+    assert float(middle["pd"]) == pytest.approx(0.28)
 
 
 def test_no_multiplier_on_instances():
