@@ -1,16 +1,16 @@
-# Islib: every view from source, then the tests and the sign-off run
+# Islib build
 
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := mos_n mos_p mos_n_l030 mos_p_l030
 SOURCES := $(wildcard islib/*.py) pyproject.toml
+VIEWS := gds spice lef
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv gds netlists lef check test signoff update-views sweep clean
+.PHONY: all venv views check test signoff update-views sweep clean
 
-all: venv gds netlists lef
+all: venv views
 
 venv: $(VENV)/installed
 
@@ -20,23 +20,19 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-gds: $(CELLS:%=build/gds/%.gds)
-netlists: $(CELLS:%=build/cells/%.spice)
-lef: $(CELLS:%=build/lef/%.lef)
+views: $(VIEWS:%=build/%/.built)
 
-build/gds/%.gds: $(SOURCES) | venv
-	$(PY) -m islib.build gds build/gds $*
+# islib.build writes every cell of islib/cells.py, which is the only list of cells
+build/%/.built: $(SOURCES) | venv
+	rm -rf $(@D)
+	$(PY) -m islib.build $* $(@D)
+	touch $@
 
-build/cells/%.spice: $(SOURCES) | venv
-	$(PY) -m islib.build spice build/cells $*
-
-build/lef/%.lef: $(SOURCES) | venv
-	$(PY) -m islib.build lef build/lef $*
-
-# Copy the freshly built netlists and LEF over the committed ones.
-update-views: netlists lef
-	cp $(CELLS:%=build/cells/%.spice) cells/
-	cp $(CELLS:%=build/lef/%.lef) lef/
+# Replace the committed netlists and LEF with the freshly built ones.
+update-views: views
+	rm -f cells/*.spice lef/*.lef
+	cp build/spice/*.spice cells/
+	cp build/lef/*.lef lef/
 
 check: test signoff
 

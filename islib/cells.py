@@ -8,6 +8,8 @@ CELLS = {
     "mos_p": Mos("pfet_01v8", w=2, l=0.15, fingers=8),
     "mos_n_l030": Mos("nfet_01v8", w=5, l=0.3, fingers=4),
     "mos_p_l030": Mos("pfet_01v8", w=5, l=0.3, fingers=4),
+    "mos_n_m2": Mos("nfet_01v8", w=2, l=0.15, fingers=3, multiplier=2),
+    "mos_p_f3": Mos("pfet_01v8", w=1, l=0.15, fingers=3, dummies=2),
 }
 
 

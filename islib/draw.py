@@ -6,6 +6,9 @@ from islib.tech import DBU, GRID, LAYERS, RULES
 
 NM_GRID = round(GRID / DBU)
 
+# size and spacing rule of each cut layer
+CUTS = {"licon": ("licon.1", "licon.2"), "mcon": ("ct.1", "ct.2")}
+
 
 def nm(value_um):
     """A length in um as whole nanometres on the manufacturing grid."""
@@ -34,7 +37,7 @@ def cut_positions(start, stop, size, space):
 
 
 class Canvas:
-    """One klayout.db cell with layer lookup, boxes and port labels."""
+    """One klayout.db cell with layer lookup, boxes, cut arrays and port labels."""
 
     def __init__(self, name):
         self.layout = kdb.Layout()
@@ -59,18 +62,12 @@ class Canvas:
         self.cell.shapes(self.layer(layer)).insert(shape)
         return shape
 
-    def port(self, name, metal, left, bottom, right, top):
-        """Pin shape and text label on a metal, in the top cell."""
-        self.box(metal, left, bottom, right, top)
-        self.box(f"{metal}_pin", left, bottom, right, top)
-        centre = kdb.Point((left + right) // 2, (bottom + top) // 2)
-        self.cell.shapes(self.layer(f"{metal}_label")).insert(kdb.Text(name, kdb.Trans(centre)))
-        self.pins.setdefault(name, []).append((metal, kdb.Box(left, bottom, right, top)))
+    def cuts(self, cut, left, bottom, right, top):
+        """The most cuts of one layer that fit in a box at the kit's size and spacing, centred.
 
-    def contacts(self, cut, left, bottom, right, top):
-        """Square cuts of one kind filling a box at the kit's size and spacing."""
-        size, space = {"licon": ("licon.1", "licon.2"), "mcon": ("mcon.1", "mcon.2")}[cut]
-        size, space = rule(size), rule(space)
+        Returns the lower edges of the columns and of the rows. A box that holds no cut is refused.
+        """
+        size, space = (rule(name) for name in CUTS[cut])
         xs = cut_positions(left, right, size, space)
         ys = cut_positions(bottom, top, size, space)
         if not xs or not ys:
@@ -79,6 +76,14 @@ class Canvas:
             for y in ys:
                 self.box(cut, x, y, x + size, y + size)
         return xs, ys
+
+    def port(self, name, metal, left, bottom, right, top):
+        """Pin shape and text label on a metal, in the top cell."""
+        self.box(metal, left, bottom, right, top)
+        self.box(f"{metal}_pin", left, bottom, right, top)
+        centre = kdb.Point((left + right) // 2, (bottom + top) // 2)
+        self.cell.shapes(self.layer(f"{metal}_label")).insert(kdb.Text(name, kdb.Trans(centre)))
+        self.pins.setdefault(name, []).append((metal, kdb.Box(left, bottom, right, top)))
 
     def region(self, layer):
         return kdb.Region(self.cell.begin_shapes_rec(self.layer(layer)))

@@ -2,7 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from islib import cells
-from islib.mos import Mos, draw
+from islib.mos import Mos, draw, region_nets, strip
 from islib.tech import LAYERS
 
 
@@ -29,29 +29,65 @@ def test_finger_and_dummy_count(name):
     assert len(found) == mos.active + 2 * mos.dummies
     assert all(box.width() == round(mos.l * 1000) for box in found)
     assert all(box.height() == round(mos.w * 1000) for box in found)
-    islands = list(region(canvas, "diff").merged().each())
-    assert len(islands) == 3
+    assert region(canvas, "diff").merged().count() == 1
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
-def test_finger_pitch(name):
+def test_every_gate_at_one_pitch(name):
     mos = cells.CELLS[name]
-    active = gates(cells.draw(name))[mos.dummies:-mos.dummies]
-    steps = {right.left - left.left for left, right in zip(active, active[1:])}
+    found = gates(cells.draw(name))
+    steps = {right.left - left.left for left, right in zip(found, found[1:])}
     assert steps == {round(mos.l * 1000) + 280}
 
 
-def test_dummies_sit_outside_the_active_strip():
-    mos = Mos("nfet_01v8", w=1, l=0.15, fingers=3, dummies=2)
+@pytest.mark.parametrize("mos", [
+    Mos("nfet_01v8", w=1, l=0.15, fingers=3, dummies=2),
+    Mos("pfet_01v8", w=2, l=0.5, fingers=2, multiplier=2),
+])
+def test_active_fingers_see_equal_diffusion_on_both_sides(mos):
     canvas = draw(mos, "probe")
     found = gates(canvas)
-    strips = sorted((poly.bbox() for poly in region(canvas, "diff").merged().each()), key=lambda b: b.left)
-    assert [sum(strip.contains(box.center()) for box in found) for strip in strips] == [2, 3, 2]
+    diffusion = region(canvas, "diff").merged().bbox()
+    edges = [diffusion.left] + [x for box in found for x in (box.left, box.right)] + [diffusion.right]
+    widths = [edges[2 * k + 1] - edges[2 * k] for k in range(len(found) + 1)]
+    inner = widths[mos.dummies:mos.dummies + mos.active + 1]
+    assert set(inner) == {280}
+    assert widths[0] == widths[-1] == 285
+
+
+def test_region_nets_by_hand():
+    assert region_nets(Mos("nfet_01v8", w=1, l=0.15, fingers=3, dummies=2)) == \
+        ["B", "B", "S", "D", "S", "D", "B", "B"]
+    assert region_nets(Mos("nfet_01v8", w=1, l=0.15, fingers=2, multiplier=2)) == \
+        ["B", "S", "D", "S", "D", "S", "B"]
+
+
+def test_dummy_gates_do_not_reach_the_gate_strap():
+    mos = Mos("nfet_01v8", w=1, l=0.15, fingers=2, dummies=2)
+    canvas = draw(mos, "probe")
+    found = gates(canvas)
+    strap = kdb.Region(canvas.pins["G"][0][1])
+    poly = region(canvas, "poly").merged()
+    for index, gate in enumerate(found):
+        touching = poly.interacting(kdb.Region(gate))
+        reaches = not touching.interacting(strap).is_empty()
+        assert reaches == (mos.dummies <= index < mos.dummies + mos.active)
 
 
 def test_multiplier_repeats_fingers():
     canvas = draw(Mos("nfet_01v8", w=1, l=0.15, fingers=2, multiplier=3), "probe")
     assert len(gates(canvas)) == 6 + 2
+
+
+def test_length_of_odd_grid_steps_draws_on_grid():
+    mos = Mos("nfet_01v8", w=1, l=0.155, fingers=3)
+    assert [box.width() for box in gates(draw(mos, "probe"))] == [155] * 5
+
+
+def test_strip_length_adds_up():
+    mos = Mos("pfet_01v8", w=1, l=0.3, fingers=5, dummies=3)
+    plan = strip(mos)
+    assert sum(plan.region_widths()) + mos.gates * plan.gate == plan.length
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
@@ -72,7 +108,8 @@ def test_pfet_sits_in_nwell_with_ntap():
     well = region(canvas, "nwell")
     assert (region(canvas, "diff") - well).is_empty()
     assert (region(canvas, "tap") - well).is_empty()
-    assert not (region(canvas, "tap") & region(canvas, "nsdm")).is_empty()
+    assert (region(canvas, "tap") - region(canvas, "nsdm")).is_empty()
+    assert (region(canvas, "diff") - region(canvas, "psdm")).is_empty()
 
 
 def test_nfet_has_ptap_and_no_nwell():

@@ -38,6 +38,12 @@ def test_value_at_limit(field, value):
     make(**{field: value})
 
 
+def test_nfet_model_bin_under_the_width_rule_is_refused():
+    """The nfet's models start at 0.36 um, but difftap.2 sets 0.42 um for every channel."""
+    with pytest.raises(ValueError, match=r"^w: 0.36 um is outside the limit 0.42 to 10.0 um"):
+        make(device="nfet_01v8", w=0.36)
+
+
 def test_unknown_device():
     with pytest.raises(ValueError, match="device: 'nokit'"):
         make(device="nokit")
