@@ -15,6 +15,7 @@ CASES = {
     "sweep_p_wide": Mos("pfet_01v8", w=10, l=0.15, fingers=2),
     "sweep_n_mult": Mos("nfet_01v8", w=0.65, l=0.25, fingers=2, multiplier=3, dummies=3),
     "sweep_p_l035": Mos("pfet_01v8", w=0.42, l=0.35, fingers=7),
+    "sweep_p_l0155": Mos("pfet_01v8", w=1.5, l=0.155, fingers=4, dummies=2),
 }
 
 

@@ -2,7 +2,9 @@
 
 Islib is a Python library of layout primitives for SKY130, drawn with klayout.db, and the wide-band noise-cancelling LNA that will be built from them. Each cell is a frozen dataclass. A generator draws its GDS from the dataclass, and writers type its SPICE netlist and its LEF from the same dataclass. Make builds every view from source, and the sign-off command `signoff` judges DRC, LVS, extraction and the specification on what make has built.
 
-The first cells are MOS finger arrays. The fingers share one diffusion strip, with the gate strap on top, the drain strap under it, the source strap below the strip and the body rail with its tap at the bottom. Every strap is on met1 and carries its port label. One or more dummy fingers sit on their own diffusion at each end, with gate, source, drain and body all on the body rail. The netlist lists the dummies too, each with all four terminals on B, so layout and schematic carry the same devices. The nfet gets a ptap and the pfet an ntap inside its n-well.
+The first cells are MOS finger arrays. The fingers share one diffusion strip at one poly pitch, with the gate strap on top, the drain strap under it, the source strap below the strip and the body rail with its tap at the bottom. Every strap is on met1 and carries its port label. One or more dummy fingers sit on the same strip at each end, so every active finger sees the same poly pitch and diffusion on both sides. A dummy's gate is contacted under the strip and tied to the body on li. Its inner diffusion is shared with the outer active finger, and every region further out is tied to the body. The nfet gets a ptap and the pfet an ntap inside its n-well.
+
+The netlist lists every finger as its own kit device in drawing order, dummies included, with the diffusion area and perimeter that each finger shares. A perimeter runs round its whole region, gate edge included, because the kit's models set `permod = 1` and subtract the gate width themselves. The dummies' outer diffusion is on the body rather than on the finger's net because Magic gives a device whose source and drain are one net the whole net's diffusion on top of every other device's share, which would inflate that net's capacitance in the extracted netlist.
 
 ## Set-up
 
@@ -11,37 +13,43 @@ make          # virtual environment, GDS, netlists and LEF
 make check    # pytest, then the whole sign-off run
 ```
 
-`make update-views` copies the freshly built netlists and LEF over the committed ones in `cells/` and `lef/`. Commit them with the generator change that made them, because the sign-off run holds the committed views to the built ones.
+`make update-views` replaces the committed netlists and LEF in `cells/` and `lef/` with freshly built ones. Commit them with the generator change that made them, because the sign-off run holds the committed views to the built ones.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| Python 3.11 or later, with klayout, numpy and pytest from PyPI | generators, writers and tests, in `build/venv` |
+| Python 3.11 or later, with klayout and pytest from PyPI | generators, writers and tests, in `build/venv` |
 | sky130A under `$PDK_ROOT` | layers, rules, device models, DRC and LVS set-up |
-| Magic, Netgen, KLayout, ngspice 45 | used by the sign-off run |
+| Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ngspice 45 | used by the sign-off run, which was tested with these builds |
 | `signoff` | the sign-off command, configured by `signoff/lna.toml` |
 
 Every package is served under the name given here. `signoff` is a required tool, and a design is signed off only when the last line of `signoff run signoff/lna.toml` reads SIGNOFF PASS. Until every part is built the run ends in SIGNOFF OPEN, and `signoff/pending` lists what is still open with its reason.
 
+Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `set ngbehavior=hsa` in the run folder, and models from `$PDK_ROOT`. Without hsa ngspice picks a multi-finger device's model bin by its total width instead of its finger width.
+
 ## Cells
 
-| Cell | Device | Fingers | W per finger | L |
-|---|---|---|---|---|
-| `mos_n` | nfet_01v8 | 8 | 2 µm | 0.15 µm |
-| `mos_p` | pfet_01v8 | 8 | 2 µm | 0.15 µm |
-| `mos_n_l030` | nfet_01v8 | 4 | 5 µm | 0.3 µm |
-| `mos_p_l030` | pfet_01v8 | 4 | 5 µm | 0.3 µm |
+| Cell | Device | Fingers | Multiplier | W per finger | L | Dummies per end |
+|---|---|---|---|---|---|---|
+| `mos_n` | nfet_01v8 | 8 | 1 | 2 µm | 0.15 µm | 1 |
+| `mos_p` | pfet_01v8 | 8 | 1 | 2 µm | 0.15 µm | 1 |
+| `mos_n_l030` | nfet_01v8 | 4 | 1 | 5 µm | 0.3 µm | 1 |
+| `mos_p_l030` | pfet_01v8 | 4 | 1 | 5 µm | 0.3 µm | 1 |
+| `mos_n_m2` | nfet_01v8 | 3 | 2 | 2 µm | 0.15 µm | 1 |
+| `mos_p_f3` | pfet_01v8 | 3 | 1 | 1 µm | 0.15 µm | 2 |
 
-Each has one dummy finger at each end and ports D, G, S and B. The 0.3 µm cells use the length planned for M2 and M3 of the LNA.
+Every cell has ports D, G, S and B. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+
+The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values |
+| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `cells.py` with the one list of cells |
 | `cells/`, `lef/` | committed netlists and LEF, generated |
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
-| `tests/` | pytest cases; `tests/cases/` holds inputs we write, `tests/fixtures/` files from elsewhere |
+| `tests/` | pytest cases, which build their inputs in temporary folders |
 | `doc/` | the design review table |
-| `studies/` | short studies run outside CI: `mos_sweep` (DRC and LVS at the edges of the Mos limits) and `review2` (device runs for the second design review) |
+| `studies/` | short studies run outside CI: `mos_sweep` (DRC and LVS at the edges of the Mos limits), `junctions` (the netlist's junction capacitance against Magic's extraction) and `review2` (device runs for the second design review) |

@@ -1,6 +1,6 @@
 # MOS array sweep
 
-The four MOS cells in sign-off show only one corner of the `Mos` limits. This study draws eight more arrays at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
+The MOS cells in sign-off show only a few points inside the `Mos` limits. This study draws nine more arrays at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
 
 | Cell | Device | W (µm) | L (µm) | Fingers | Multiplier | Dummies per end |
 |---|---|---|---|---|---|---|
@@ -12,9 +12,12 @@ The four MOS cells in sign-off show only one corner of the `Mos` limits. This st
 | sweep_p_wide | pfet_01v8 | 10 | 0.15 | 2 | 1 | 1 |
 | sweep_n_mult | nfet_01v8 | 0.65 | 0.25 | 2 | 3 | 3 |
 | sweep_p_l035 | pfet_01v8 | 0.42 | 0.35 | 7 | 1 | 1 |
+| sweep_p_l0155 | pfet_01v8 | 1.5 | 0.155 | 4 | 1 | 2 |
 
 ## Result
 
-In the `make sweep` run on the commit that added this study, all eight cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. An earlier run of the same sweep with a 30 µm pfet finger failed Magic's latch-up rule LU.3 (P-diff more than 15 µm from its N-tap), because the body tap runs along one side only. The `Mos` dataclass therefore stops at 10 µm per finger, and wider devices take more fingers.
+In the `make sweep` run on the commit that put the dummies on the active strip, all nine cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
+
+Two earlier runs set the limits. A 30 µm pfet finger failed Magic's latch-up rule LU.3 (P-diff more than 15 µm from its N-tap), because the body tap runs along one side only, so the `Mos` dataclass stops at 10 µm per finger and wider devices take more fingers. A 0.36 µm nfet finger, where the kit's nfet model bins start, failed Magic's diff/tap.2 (transistor width under 0.42 µm), so the lower limit stays at 0.42 µm for both devices.
 
 PEX, LEF and the specification were not run on these cells.
