@@ -6,8 +6,8 @@ M1 inverter input capacitance at its switching point
 .func dpd(w, nf) {2*floor((nf + 1)/2)*(w/nf + 0.29)}
 .func dps(w, nf) {2*floor((nf + 2)/2)*(w/nf + 0.29)}
 
-* k scales the 90/180 um plan sizing in 5 um fingers. Each device is two instances
-* because the kit's model bins stop at 1 mm of total width, which k = 10 would pass.
+* k scales the 90/180 um plan sizing in 5 um fingers, each device as two equal instances.
+* With hsa the model bin follows W/nf, so the total width sets no bin limit.
 .param k = 1
 .param wn = {45*k} wp = {90*k}
 .param nfn = {max(1, floor(wn/5 + 0.5))} nfp = {max(1, floor(wp/5 + 0.5))}

@@ -2,8 +2,18 @@
 # Runs every deck of the review, one ngspice at a time, each in its own folder under runs/.
 set -eu
 cd "$(dirname "$0")"
+study=$(pwd)
+
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "PDK_ROOT is not set, so the sky130A models cannot be found" >&2
+    exit 1
+fi
+library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+if [ ! -f "$library" ]; then
+    echo "$library: not found" >&2
+    exit 1
+fi
 export OMP_NUM_THREADS=1
-library=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
 
 corner_lines() {
     case $1 in
@@ -16,27 +26,51 @@ corner_lines() {
     printf '.lib %s %s\n.temp %s\n' "$library" "$process" "$temperature"
 }
 
-# run DECK CORNER [FILE TO COPY IN]
-run() {
-    folder=runs/$1/$2
+# run_in FOLDER BEHAVIOUR DECK CORNER [FILE TO COPY IN]
+run_in() {
+    folder=$1 behaviour=$2 deck=$3 corner=$4
     rm -rf "$folder"
     mkdir -p "$folder"
-    corner_lines "$2" > "$folder/corner.spice"
-    if [ $# -gt 2 ]; then cp "$3" "$folder/"; fi
-    if ! (cd "$folder" && ngspice -b "../../../$1.spice" > out.log 2>&1); then
+    corner_lines "$corner" > "$folder/corner.spice"
+    if [ $# -gt 4 ]; then cp "$5" "$folder/"; fi
+
+    # kit setup of the sign-off
+    {
+        echo "set num_threads=1"
+        echo "set ng_nomodcheck"
+        if [ "$behaviour" = hsa ]; then echo "set ngbehavior=hsa"; fi
+    } > "$folder/.spiceinit"
+
+    # stdbuf keeps ngspice's stderr from landing inside a printed number
+    if ! (cd "$folder" && SPICE_USERINIT_DIR=$(pwd) stdbuf -oL ngspice -b "$study/$deck.spice" > out.log 2>&1); then
         echo "$folder: ngspice failed" >&2
         exit 1
     fi
-    # a run with any error or missing vector is not a result, while the kit's own
-    # parameter-check warnings on the ff models are expected
+
+    # a run with any error or missing vector is not a result
     failure='error|checkvalid|not available|singular|too small|no convergence'
     if grep -Eiq "$failure" "$folder/out.log"; then
         grep -Ei "$failure" "$folder/out.log" | head -5 >&2
         echo "$folder: failed, see out.log" >&2
         exit 1
     fi
+    if [ "$behaviour" = hsa ] && ! grep -q "Compatibility modes selected: hs a" "$folder/out.log"; then
+        echo "$folder: ngspice did not read .spiceinit, so hsa is not in effect" >&2
+        exit 1
+    fi
     echo "$folder"
 }
+
+# run DECK CORNER [FILE TO COPY IN]
+run() {
+    deck=$1 corner=$2
+    shift 2
+    run_in "runs/$deck/$corner" hsa "$deck" "$corner" "$@"
+}
+
+# finger check, with and without hsa
+run_in runs/fingers/hsa hsa fingers tt
+run_in runs/fingers/default default fingers tt
 
 corners="ss_cold tt ss_hot ff_hot ff_cold"
 
@@ -54,4 +88,5 @@ run case2_m1 tt
 run case2_m3 tt
 run case2_m3_reuse tt
 
-python3 summary.py | tee runs/summary.txt
+python3 summary.py > runs/summary.txt
+cat runs/summary.txt

@@ -27,6 +27,11 @@ def figures(deck, corner):
     return dict(records(deck, corner))
 
 
+def spread(values):
+    values = list(values)
+    return f"{min(values):.3f} to {max(values):.3f}"
+
+
 def s11_db(resistance, capacitance, frequency=1.5e9):
     omega = 2 * math.pi * frequency
     impedance = resistance / (1 + 1j * omega * resistance * capacitance)
@@ -38,6 +43,21 @@ def shunt_c_for(s11_limit_db, frequency=1.5e9):
     gamma = 10 ** (s11_limit_db / 20)
     x = math.sqrt(4 * gamma**2 / (1 - gamma**2))
     return x / (2 * math.pi * frequency * 50)
+
+
+def fingers():
+    print("Finger check at tt, V_GS = V_DS = 0.9 V, L = 0.15 um")
+    print("| ngbehavior | 90 um, nf = 18 (mA) | 18 x 5 um, nf = 1 (mA) | excess (%) |")
+    print("|---|---|---|---|")
+    for behaviour in ("hsa", "default"):
+        check = figures("fingers", behaviour)
+        print(f"| {behaviour} | {check['id_wide_ma']:.3f} | {check['id_fingers_ma']:.3f} "
+              f"| {check['excess_percent']:.2f} |")
+
+    # every other run needs hsa in effect
+    if abs(figures("fingers", "hsa")["excess_percent"]) > 0.01:
+        raise SystemExit("fingers: the hsa run still bins by total width, so .spiceinit was not read")
+    print()
 
 
 def case1():
@@ -78,6 +98,17 @@ def case1():
               f"| {fix['sid_sink_1g'] / (four_kt * fix['gm_sink_ms'] * 1e-3):.2f} "
               f"| {fix['sid_m2_1g'] / (four_kt * fix['gm2_ms'] * 1e-3):.2f} |")
 
+    x1 = {corner: figures("case1_x1", corner) for corner in CORNERS}
+    m2 = {corner: figures("case1_m2", corner) for corner in CORNERS}
+    fixes = {corner: figures("case1_fix", corner) for corner in CORNERS}
+    print()
+    print(f"overdrive at 90 um {spread(x1[c]['vov_w90'] for c in CORNERS)} V, "
+          f"X1 lower at 180 um by {spread(x1[c]['x1_w90'] - x1[c]['x1_w180'] for c in CORNERS)} V")
+    print(f"M2 V_th {spread(m2[c]['vth2'] for c in CORNERS)} V, V_GS2 {spread(m2[c]['vgs2'] for c in CORNERS)} V, "
+          f"X1 + V_GS2 {spread(x1[c]['x1_w90'] + m2[c]['vgs2'] for c in CORNERS)} V")
+    print(f"tt width: VG2 on X1 {spread(fixes[c]['vg2_planned'] for c in CORNERS)} V, "
+          f"with the fix {spread(fixes[c]['vg2_fix'] for c in CORNERS)} V")
+
     # share of each noise current that reaches M2's drain through the X1 impedance
     m1 = figures("case2_m1", "tt")
     fix = figures("case1_fix", "tt")
@@ -110,6 +141,9 @@ def case2():
           f"| {m1['rin_plan']:.1f} |")
     print(f"| M1 at g_m1 = 60 mS | {m1['wn_um']:.0f}/{m1['wp_um']:.0f} um | {m1['gm1_ms']:.1f} "
           f"| {m1['cin_pf']:.3f} | {m1['rin']:.1f} |")
+    if "k_rin50" in m1:
+        print(f"| M1 at R_in = 50 ohm | {90 * m1['k_rin50']:.0f}/{180 * m1['k_rin50']:.0f} um "
+              f"| {m1['gm1_rin50_ms']:.1f} | {m1['cin_rin50_pf']:.3f} | {m1['rin_rin50']:.1f} |")
     print(f"| M1 at 10x plan width | 900/1800 um | {m1['gm1_hi_ms']:.1f} | {m1['cin_hi_pf']:.3f} "
           f"| {m1['rin_hi']:.1f} |")
     print(f"| M3 NMOS, cascode | {m3['w3_um']:.0f} um | {m3['gm3_ms']:.1f} | {m3['cin_casc_pf']:.3f} | - |")
@@ -121,6 +155,18 @@ def case2():
               f"| {'saturated' if point['saturated'] else 'M3P in triode'} |")
 
     print()
+    print(f"PMOS source on the 3.5 mA head: {m1['v_head_plan']:.3f} V at the plan sizing, "
+          f"{m1['v_head']:.3f} V at g_m1 = {m1['gm1_ms']:.1f} mS ({(1.8 - m1['v_head']) * 1e3:.0f} mV under VDD)")
+    print(f"gain to X1 at g_m1 = {m1['gm1_ms']:.1f} mS: {m1['av1']:.2f}, R_F and 138.9 ohm alone: "
+          f"{(m1['gm1_ms'] * 1e-3 - 1 / 330) * (138.9 * 330 / (138.9 + 330)):.2f}")
+    print(f"C_in at 1.5 GHz against 1 GHz: M1 {(m1['cin_1g5_pf'] / m1['cin_pf'] - 1) * 100:+.3f} %, "
+          f"cascoded NMOS M3 {(m3['cin_casc_1g5_pf'] / m3['cin_casc_pf'] - 1) * 100:+.3f} %")
+    if "k_rin50" in m1:
+        print(f"R_in = 50 ohm at k = {m1['k_rin50']:.3f}, PMOS source {m1['v_head_rin50']:.3f} V")
+    else:
+        print(f"R_in stays above 50 ohm up to k = 10 ({m1['rin_hi']:.1f} ohm)")
+
+    print()
     print(f"-10 dB allows {shunt_c_for(-10) * 1e12:.3f} pF and -11.5 dB {shunt_c_for(-11.5) * 1e12:.3f} pF "
           f"at 50 ohm and 1.5 GHz")
     print("| M3 | C_M1 + C_M3 + 0.42 + 0.2 (pF) | S11 at 50 ohm (dB) | S11 at the measured R_in (dB) |")
@@ -130,7 +176,11 @@ def case2():
         print(f"| {label} | {m1['cin_pf']:.3f} + {c_m3:.3f} + 0.62 = {total:.3f} "
               f"| {s11_db(50, total * 1e-12):.2f} | {s11_db(m1['rin'], total * 1e-12):.2f} "
               f"(R_in = {m1['rin']:.1f}) |")
+    total = m1["cin_pf"] + m3["cin_casc_pf"] + 0.62
+    x = 2 * math.pi * 1.5e9 * 50 * total * 1e-12
+    print(f"NMOS case: x = {x:.3f}, |G| = {x / math.sqrt(4 + x * x):.3f}")
 
 
+fingers()
 case1()
 case2()
