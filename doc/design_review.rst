@@ -29,7 +29,7 @@ First review
      - A self-biased 90/180 µm inverter draws 2.72 mA at tt, 0.67 mA at ss_cold and 6.2 mA at ff_hot. At ss_cold R_in is near 115 Ω and S11 near -8 dB across the band.
      - blocks s11, idd
      - The mirror holds the M1 current, through a PMOS head device or an AC-coupled PMOS gate biased from a replica.
-     - Not written yet: the ac and supply benches on the schematic at ss_cold and ff_hot.
+     - ``studies/review2`` (``case1_x1``, outside CI) gives 2.50 mA at tt, 0.58 mA at ss_cold and 5.97 mA at ff_hot for the plain inverter with hsa set. Not written yet: the ac and supply benches on the schematic at ss_cold and ff_hot.
    * - 4
      - The NF budget left out the noise of R_F, the device temperature and the channel noise of the sky130 models. A schematic run with an NMOS M3 at 60 mS gave 4.0 to 4.5 dB at tt and near 5.4 dB at ss_hot, and a 0.15 µm M3 had more flicker than thermal noise at 0.2 GHz.
      - blocks nf
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-A second design review read the plan and the specification and found two more cases. Each was run as the shortest device-level simulation that shows it, in ``studies/review2`` (one block at one corner, ideal passives). Both hold, and the study found a third case on the way. The LNA is not built yet, so each case stands as a rule for the LNA schematic and on a row of ``signoff/pending``.
+A second design review read the plan and the specification and found two more cases. Each was run as the shortest device-level simulation that shows it, in ``studies/review2`` (one block at one corner, ideal passives, the kit set up with ``ngbehavior=hsa`` as the sign-off sets it). Both hold, and the study found a third case on the way (rows 12 to 14). Schematic studies of the whole LNA then revised its plan, and a review of the revised plan and of the landed MOS array gave rows 15 to 25. The LNA is not built yet, so each of its cases stands as a rule for the LNA schematic and on a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -86,17 +86,72 @@ A second design review read the plan and the specification and found two more ca
      - Fix
      - Test or run
    * - 12
-     - M2 stacked on X1 has no headroom for its gate bias. X1 is the V_GS of the M1 NMOS at 4.5 mA (0.96 V at ss_cold), and M2 at 1 mA and I_D/g_m = 0.25 V needs a V_GS of 0.99 to 1.12 V, with its threshold at 0.54 to 0.72 V rather than 0.5 V. VG2 is 1.83 to 2.08 V over the corners (``case1_x1``, ``case1_m2``), above the 1.5 V that the pin rule allows and above VDD.
+     - M2 stacked on X1 has no headroom for its gate bias. X1 is the V_GS of the M1 NMOS at 4.5 mA (0.96 V at ss_cold), and M2 at 1 mA and I_D/g_m = 0.25 V needs a V_GS of 0.99 to 1.12 V, with its threshold at 0.54 to 0.72 V rather than 0.5 V. VG2 is 1.85 to 2.08 V over the corners (``case1_x1``, ``case1_m2``), above the 1.5 V that the pin rule allows and above VDD.
      - blocks the reference pin rule
-     - In the LNA schematic, X1 drives the source of M2 through a MiM capacitor, and an NMOS sink holds that source near 0.3 V. With the source at 0.3 V, VG2 is 1.33 to 1.41 V at every corner (``case1_fix``, 0.095 V to spare at ss_hot). An 80 µm sink at L = 0.3 µm keeps its V_DSsat under 0.2 V, and by a hand estimate at tt it adds about 0.17 of M2's noise share at RFOUT. The NF budget counts the sink and the capacitor's bottom plate.
+     - In the LNA schematic, X1 drives the source of M2 through a MiM capacitor, and an NMOS sink holds that source near 0.3 V. With the source at 0.3 V, VG2 is 1.33 to 1.41 V at every corner (``case1_fix``, 0.095 V to spare at ss_hot). An 80 µm sink at L = 0.3 µm keeps its V_DSsat under 0.2 V (``case1_fix``), and by a hand estimate at tt it adds about 0.18 of M2's noise share at RFOUT (``case1_fix``, ``case2_m1``). The NF budget counts the sink and the capacitor's bottom plate.
      - ``studies/review2`` (run outside CI). Not written yet: the supply bench with its pin test at every corner, on row ``islib:bench:supply``.
    * - 13
-     - The input cannot hold the M1 and M3 that the NF and the cancellation need. At tt, M1 sized for g_m1 = 60 mS on 3.5 mA takes 0.48 pF and reaches only R_in = 71 Ω, and a 55 mS M3 at 5 mA takes 0.92 pF with current reuse or 0.96 pF as a cascoded NMOS. With the DC-block plate and the extraction allowance the input holds 2.02 pF against the 1.2 pF budget, so S11 at 1.5 GHz is -7.3 dB at R_in = 50 Ω (``case2_m1``, ``case2_m3``, ``case2_m3_reuse``).
+     - The input cannot hold the M1 and M3 that the NF and the cancellation need. At tt, M1 sized for g_m1 = 60 mS on 3.5 mA takes 0.45 pF and reaches only R_in = 70 Ω, and a 55 mS M3 at 5 mA takes 0.94 pF with current reuse or 0.98 pF as a cascoded NMOS. With the DC-block plate and the extraction allowance the input holds 2.01 pF against the 1.2 pF budget, so S11 at 1.5 GHz is -7.4 dB at R_in = 50 Ω (``case2_m1``, ``case2_m3``, ``case2_m3_reuse``).
      - blocks s11
      - None yet. The LNA schematic must size M1, M2 and M3 together on the schematic, with every gate capacitance counted, before its layout starts. The suggested fallback of a cascoded NMOS-only M3 does not help, because it takes no less capacitance at 5 mA.
      - ``studies/review2`` (run outside CI, tt only). Not written yet: the ac bench on the schematic at every corner, on row ``lna:spec:s11``.
    * - 14
-     - The head device of the plan has no room at tt. With an ideal 3.5 mA head current, the PMOS source of the 90/180 µm M1 sits at 1.86 V, above VDD, and at 1.76 V for the 60 mS sizing, which leaves 42 mV for a real device (``case2_m1``).
+     - The head device of the plan has no room at tt. With an ideal 3.5 mA head current, the PMOS source of the 90/180 µm M1 sits at 1.874 V, above VDD, and at 1.783 V for the 60 mS sizing, which leaves 17 mV for a real device (``case2_m1``).
      - blocks the head-device option
      - None yet. The LNA schematic holds the M1 current with the other option of the plan (the AC-coupled PMOS gate biased from a replica) unless a head device is shown to fit at every corner.
      - ``studies/review2`` (run outside CI, tt only). Not written yet: the supply and ac benches at ss_cold and ff_hot, on row ``lna:spec:s11``.
+   * - 15
+     - The kit's nfet_01v8 has a channel-noise factor γ of 1.3 to 1.6 and flicker noise at 0.4 to 1.5 times its thermal noise at 0.2 GHz, so M3 takes about three quarters of F - 1. The best schematic point of the plan's studies reads NF 4.42 dB at ss_hot and 5.20 dB at ff_hot, and twice the M3 g_m would be needed, which the current row and S11 do not allow.
+     - blocks nf
+     - M3 uses current reuse at L = 0.15 µm with its gate strapped at both ends, and three NF attempts that differ in kind are recorded. If they fail, the row stays unmet with its best figure.
+     - Not written yet: the noise bench at every corner with per-device contributions, and the attempts in ``doc/lna_design.md``, on row ``lna:spec:nf``.
+   * - 16
+     - A mirror whose output is a multi-finger device and whose reference is one finger of another width held its ratio only within 0.76 to 1.30 over the corners.
+     - wrong figure
+     - Every mirror is built from unit devices, the reference included.
+     - Not written yet: the supply bench's branch currents at every corner, on row ``islib:bench:supply``.
+   * - 17
+     - ngspice ignored ``m=`` on the kit's res_high_po and cap_mim_m3_1 subcircuits, so a parallel pair simulated as one device.
+     - wrong figure
+     - Parallel resistors and capacitor units are repeated instances, on the kit's subcircuits as on ours.
+     - ``tests/test_views.py::test_no_multiplier_on_instances`` holds every netlist of ours free of ``m=``. Not written yet: a netlist test that holds each resistor and capacitor to its hand value, which comes with those cells.
+   * - 18
+     - With RFOUT at 0.72 V at ss_cold and M2 at a low current density, IIP3 fell to -11 to -13 dBm in the first study designs.
+     - blocks iip3
+     - RFOUT sits at 0.85 V or more at every corner, and M2 runs dense enough that its IM3 stays a minor share.
+     - Not written yet: the iip3 bench at every corner and a test on RFOUT from the supply bench, on row ``lna:spec:iip3``.
+   * - 19
+     - The best NF point runs M3 at about twice the cancelling ratio, so a null sweep of IB2 over ±50 % finds no null, which the first plan counted as an error.
+     - wrong figure
+     - IB2 is swept from a quarter of nominal to four times nominal, and the bench prints whether the null lies inside the sweep. The residue is a stretch row.
+     - Not written yet: the null bench on the schematic and a measurement test whose minimum lies at an end, on row ``islib:bench:null``.
+   * - 20
+     - The netlist writer left the gate edges out of ps and pd, but the kit's models set ``permod = 1`` and subtract W themselves, so every inner sidewall was clipped to zero and the source capacitance of ``mos_n`` read 2.3 % low.
+     - wrong figure
+     - Each region's share of area and whole perimeter, gate edges included, goes to the gates beside it.
+     - ``tests/test_views.py::test_junctions_by_hand`` (first, inner and last finger and both dummies at an even and an odd finger count) and ``test_perimeter_holds_the_gate_edges``, and ``studies/junctions`` against Magic's extraction (run outside CI).
+   * - 21
+     - The VG2 stack as first written had a current source at each end, so S2 settled where the two currents met: 0.28 V at tt and 0.14 to 0.59 V at ±2σ mismatch by hand, and with the cascode on VG2 the M3 NMOS lost its V_DS.
+     - wrong figure
+     - One current runs through the stack: the M2 replica stands on a triode nfet gated from VG2 or on a res_high_po, and the PMOS mirror stays saturated at four times IB2.
+     - Not written yet: a 30-sample mismatch run of the supply bench that reports S2 and holds the sink in saturation in every sample, on row ``islib:bench:supply``.
+   * - 22
+     - Seven fault entries each extract the patched LNA. At 6 min each that is 42 core-minutes, and CI would end near 64 min on 2 cores. The budget also counted 10 entries where 9 are listed.
+     - wrong figure (CI budget)
+     - One RC extraction of ``lna`` is held to 2.5 min on one core through the MiM unit count, measured with the first layout, and each fault builds only its patched GDS.
+     - Not written yet: the stage times that ``.ci/run`` prints once the LNA layout exists, on row ``islib:cell:lna``.
+   * - 23
+     - With the specification's source connected straight to RFIN and no block outside the chip, RFIN falls to 0.17 V, the M1 NMOS turns off, 3.4 mA flows into the source and S11 is -5.2 dB.
+     - blocks s11
+     - Each path from RFIN is coupled on chip, and RFIN sits at 0 V DC through a 44 kΩ res_xhigh_po.
+     - Not written yet: the ac bench with the source straight into RFIN at every corner, on row ``lna:spec:s11``.
+   * - 24
+     - With the feedback via open, X1 goes to VDD and M2 stays biased, because its source is AC-coupled. The plan's mechanism and its gain estimate (+1.4 dB against about +2.6 dB) were wrong.
+     - minor
+     - The plan's text and the patch's comments say what happens. lvs and spec:s11 catch the fault, and spec:gain stays a listed miss.
+     - Not written yet: the fault's entries in the sign-off run, on row ``islib:fault:m1_via_open``.
+   * - 25
+     - M2 does not stay in strong inversion on a -25 dBm two-tone swing (0.04 to 2 mA at the peaks), so its IM3 slope is near 2 and it gives about 27 % of the IM3 at -30 dBm.
+     - minor
+     - The plan no longer claims strong inversion, and the bench's slope check of 3 ± 0.3 stays as it is.
+     - Not written yet: the iip3 bench's slope check, on row ``islib:bench:iip3``.
