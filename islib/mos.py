@@ -144,7 +144,8 @@ def rows(mos: Mos, strip: Strip) -> Rows:
     else:
         implant = min(-implant_gap, dummy_contact[0] - rule("licon.9"))
 
-    # body tap under the body rail, as high as the rail, the implants and the dummy contacts allow
+    # Body tap under the body rail, as high as the rail, the implants and the dummy
+    # contacts allow. Across the row the tap encloses its licons as a diffusion would.
     tap_half = licon // 2 + rule("licon.5c")
     tap_top = min(source[0] - space - strap // 2 + tap_half,
                   implant - max(rule("n/psd.5b"), rule("n/psd.7")),
