@@ -3,6 +3,7 @@
 set -eu
 cd "$(dirname "$0")"
 study=$(pwd)
+. ../ngspice.sh
 root=$(cd ../.. && pwd)
 cells="mos_n mos_n_l030"
 variants="schematic perimeter_old magic_devices magic_wiring"
@@ -78,26 +79,7 @@ run() {
     sed -e "s/@CELL@/$1/g" -e "s/@OFFSET@/$(offset_of "$3")/g" bench.spice > "$folder/bench.spice"
     printf '.lib %s tt\n.temp 27\n' "$library" > "$folder/corner.spice"
 
-    # kit setup of the sign-off
-    printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > "$folder/.spiceinit"
-
-    # stdbuf keeps ngspice's stderr from landing inside a printed number
-    if ! (cd "$folder" && SPICE_USERINIT_DIR=$(pwd) stdbuf -oL ngspice -b bench.spice > out.log 2>&1); then
-        echo "$folder: ngspice failed, see out.log" >&2
-        exit 1
-    fi
-
-    failure='error|warning|checkvalid|not available|no such vector|singular|too small|no convergence|\bnan\b'
-    if grep -Eiq "$failure" "$folder/out.log"; then
-        grep -Ei "$failure" "$folder/out.log" | head -5 >&2
-        echo "$folder: failed, see out.log" >&2
-        exit 1
-    fi
-    if ! grep -q "Compatibility modes selected: hs a" "$folder/out.log"; then
-        echo "$folder: ngspice did not read .spiceinit, so hsa is not in effect" >&2
-        exit 1
-    fi
-    echo "$folder"
+    spice_run "$folder" bench.spice
 }
 
 for cell in $cells; do

@@ -3,6 +3,7 @@
 set -eu
 cd "$(dirname "$0")"
 study=$(pwd)
+. ../ngspice.sh
 
 if [ -z "${PDK_ROOT:-}" ]; then
     echo "PDK_ROOT is not set, so the sky130A models cannot be found" >&2
@@ -34,31 +35,7 @@ run_in() {
     corner_lines "$corner" > "$folder/corner.spice"
     if [ $# -gt 4 ]; then cp "$5" "$folder/"; fi
 
-    # kit setup of the sign-off
-    {
-        echo "set num_threads=1"
-        echo "set ng_nomodcheck"
-        if [ "$behaviour" = hsa ]; then echo "set ngbehavior=hsa"; fi
-    } > "$folder/.spiceinit"
-
-    # stdbuf keeps ngspice's stderr from landing inside a printed number
-    if ! (cd "$folder" && SPICE_USERINIT_DIR=$(pwd) stdbuf -oL ngspice -b "$study/$deck.spice" > out.log 2>&1); then
-        echo "$folder: ngspice failed" >&2
-        exit 1
-    fi
-
-    # a run with any error or missing vector is not a result
-    failure='error|checkvalid|not available|singular|too small|no convergence'
-    if grep -Eiq "$failure" "$folder/out.log"; then
-        grep -Ei "$failure" "$folder/out.log" | head -5 >&2
-        echo "$folder: failed, see out.log" >&2
-        exit 1
-    fi
-    if [ "$behaviour" = hsa ] && ! grep -q "Compatibility modes selected: hs a" "$folder/out.log"; then
-        echo "$folder: ngspice did not read .spiceinit, so hsa is not in effect" >&2
-        exit 1
-    fi
-    echo "$folder"
+    spice_run "$folder" "$study/$deck.spice" "$behaviour"
 }
 
 # run DECK CORNER [FILE TO COPY IN]
