@@ -4,7 +4,7 @@ This study checks two review cases against the plan with device-level ngspice ru
 
 ## Running
 
-`./run.sh` runs the decks one at a time, each in its own folder `runs/DECK/CORNER/`. `PDK_ROOT` must be set, and the models come from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. The kit is set up as in the sign-off: every run folder gets a `.spiceinit` with `set num_threads=1`, `set ng_nomodcheck` and `set ngbehavior=hsa`, and ngspice starts in that folder with `SPICE_USERINIT_DIR` pointing at it. The script writes the corner's `.lib` section and `.temp` into `corner.spice` in the same folder. It stops at the first run whose log holds an error, a missing vector or a convergence failure, or lacks the note that the hsa mode is selected. `ng_nomodcheck` skips the model parameter check, so the ff models no longer print their warnings. At the end `summary.py` prints every table below into `runs/summary.txt`, and it fails if a figure is missing from a log. A full pass takes about two minutes.
+`./run.sh` runs the decks one at a time, each in its own folder `runs/DECK/CORNER/`. `PDK_ROOT` must be set, and the models come from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. The kit is set up as in the sign-off: every run folder gets a `.spiceinit` with `set num_threads=1`, `set ng_nomodcheck` and `set ngbehavior=hsa`, and ngspice starts in that folder with `SPICE_USERINIT_DIR` pointing at it. The script writes the corner's `.lib` section and `.temp` into `corner.spice` in the same folder. It stops at the first run whose log holds an error, a warning, a missing vector, a NaN or a convergence failure, or lacks the note that the hsa mode is selected (`studies/ngspice.sh`, which the junction study uses too). `ng_nomodcheck` skips the model parameter check, so the ff models no longer print their warnings. At the end `summary.py` prints every table below into `runs/summary.txt`, and it fails if a figure is missing from a log. A full pass takes about two minutes.
 
 | Deck | Corners | Contents |
 |---|---|---|
