@@ -1,5 +1,15 @@
 # ngspice in a run folder of a study, with the kit set up as the sign-off sets it up.
-# Sourced by the study scripts.
+# Sourced by the study scripts, it sets library to the kit's model library.
+
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "PDK_ROOT is not set, so the sky130A models cannot be found" >&2
+    exit 1
+fi
+library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+if [ ! -f "$library" ]; then
+    echo "$library: not found" >&2
+    exit 1
+fi
 
 # spice_run FOLDER DECK [default]
 # Runs DECK in FOLDER with ngbehavior=hsa, or without it when the third word is

@@ -9,15 +9,6 @@ cells="mos_n mos_n_l030"
 variants="schematic perimeter_old magic_devices magic_wiring"
 branches="zero plus minus"
 
-if [ -z "${PDK_ROOT:-}" ]; then
-    echo "PDK_ROOT is not set, so the sky130A models cannot be found" >&2
-    exit 1
-fi
-library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
-if [ ! -f "$library" ]; then
-    echo "$library: not found" >&2
-    exit 1
-fi
 for tool in make signoff ngspice python3 stdbuf git cmp; do
     if ! command -v "$tool" > /dev/null; then
         echo "$tool: not found" >&2

@@ -118,15 +118,22 @@ def branches(results):
 
     print()
     print("Schematic against Magic's devices in each branch (%)")
-    print("| cell | bias | port | 0 V | +1 uV | -1 uV |")
-    print("|---|---|---|---|---|---|")
+    print("| cell | bias | port | schematic at 0 V (fF) | 0 V | +1 uV | -1 uV |")
+    print("|---|---|---|---|---|---|---|")
+    branch_rows(results, "schematic")
+
+
+def branch_rows(results, variant):
+    """One row a cell, bias and port: the variant at 0 V, and its difference to Magic's devices in each branch."""
     for cell in CELLS:
         for bias in BIASES:
             for port in PORTS:
-                row = [percent(capacitance(results[cell]["schematic"][branch], bias, port),
+                row = [percent(capacitance(results[cell][variant][branch], bias, port),
                                capacitance(results[cell]["magic_devices"][branch], bias, port))
                        for branch in BRANCHES]
-                print(f"| {cell} | {bias} | C_{port} | " + " | ".join(f"{value:+.3f}" for value in row) + " |")
+                value = capacitance(results[cell][variant]["zero"], bias, port)
+                print(f"| {cell} | {bias} | C_{port} | {value:.3f} | "
+                      + " | ".join(f"{difference:+.3f}" for difference in row) + " |")
 
 
 def sensitivity(results):
@@ -134,15 +141,7 @@ def sensitivity(results):
     print("Sensitivity: schematic with W taken off every pd and ps (the old convention), against Magic's devices (%)")
     print("| cell | bias | port | old perimeters at 0 V (fF) | 0 V | +1 uV | -1 uV |")
     print("|---|---|---|---|---|---|---|")
-    for cell in CELLS:
-        for bias in BIASES:
-            for port in PORTS:
-                row = [percent(capacitance(results[cell]["perimeter_old"][branch], bias, port),
-                               capacitance(results[cell]["magic_devices"][branch], bias, port))
-                       for branch in BRANCHES]
-                old = capacitance(results[cell]["perimeter_old"]["zero"], bias, port)
-                print(f"| {cell} | {bias} | C_{port} | {old:.3f} | "
-                      + " | ".join(f"{value:+.3f}" for value in row) + " |")
+    branch_rows(results, "perimeter_old")
 
 
 def bias_points(results):

@@ -5,15 +5,6 @@ cd "$(dirname "$0")"
 study=$(pwd)
 . ../ngspice.sh
 
-if [ -z "${PDK_ROOT:-}" ]; then
-    echo "PDK_ROOT is not set, so the sky130A models cannot be found" >&2
-    exit 1
-fi
-library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
-if [ ! -f "$library" ]; then
-    echo "$library: not found" >&2
-    exit 1
-fi
 export OMP_NUM_THREADS=1
 
 corner_lines() {
