@@ -7,7 +7,7 @@ from islib.tech import DBU, GRID, LAYERS, RULES
 NM_GRID = round(GRID / DBU)
 
 # size and spacing rule of each cut layer
-CUTS = {"licon": ("licon.1", "licon.2"), "mcon": ("ct.1", "ct.2")}
+CUTS = {"licon": ("licon.1", "licon.2"), "mcon": ("ct.1", "ct.2"), "via": ("via.1a", "via.2")}
 
 
 def nm(value_um):
@@ -77,13 +77,20 @@ class Canvas:
                 self.box(cut, x, y, x + size, y + size)
         return xs, ys
 
-    def port(self, name, metal, left, bottom, right, top):
-        """Pin shape and text label on a metal, in the top cell."""
-        self.box(metal, left, bottom, right, top)
-        self.box(f"{metal}_pin", left, bottom, right, top)
-        centre = kdb.Point((left + right) // 2, (bottom + top) // 2)
-        self.cell.shapes(self.layer(f"{metal}_label")).insert(kdb.Text(name, kdb.Trans(centre)))
-        self.pins.setdefault(name, []).append((metal, kdb.Box(left, bottom, right, top)))
+    def port(self, name, metal, box):
+        """Pin shape and text label over metal that is already drawn, in the top cell."""
+        if (self.region(metal) & kdb.Region(box)).area() != box.area():
+            raise ValueError(f"pin {name}: {box} is not covered by {metal}")
+        self.box(f"{metal}_pin", box.left, box.bottom, box.right, box.top)
+        self.cell.shapes(self.layer(f"{metal}_label")).insert(kdb.Text(name, kdb.Trans(box.center())))
+        self.pins.setdefault(name, []).append((metal, kdb.Box(box)))
+
+    def place(self, other, trans):
+        """Copy every shape of another canvas, moved by `trans`, but none of its pins."""
+        for name, index in other._layers.items():
+            target = self.cell.shapes(self.layer(name))
+            for shape in other.cell.shapes(index).each():
+                target.insert(shape, trans)
 
     def region(self, layer):
         return kdb.Region(self.cell.begin_shapes_rec(self.layer(layer)))

@@ -2,12 +2,24 @@
 
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from islib import tech
 from islib.draw import Canvas, cut_positions, floor_grid, nm, rule
 from islib.params import check_choice, check_int, snapped_length
 
 # Straps and the body rail are one width of met1 until the router sizes them by current.
 STRAP_NM = 320
+
+
+def check_device(cell):
+    """Device, kit, and W and L snapped to the grid, for every dataclass built on MOS fingers."""
+    check_choice("device", cell.device, tech.DEVICES)
+    object.__setattr__(cell, "w", snapped_length("w", cell.w, *tech.MOS_W_RANGE))
+    object.__setattr__(cell, "l", snapped_length("l", cell.l, *tech.MOS_L_RANGE))
+    if not isinstance(cell.kit, str):
+        raise ValueError(f"kit: {cell.kit!r} is not a kit name")
+    tech.check_kit(cell.kit)
 
 
 @dataclass(frozen=True)
@@ -21,15 +33,10 @@ class Mos:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_choice("device", self.device, tech.DEVICES)
-        object.__setattr__(self, "w", snapped_length("w", self.w, *tech.MOS_W_RANGE))
-        object.__setattr__(self, "l", snapped_length("l", self.l, *tech.MOS_L_RANGE))
+        check_device(self)
         check_int("fingers", self.fingers, 1, 200)
         check_int("multiplier", self.multiplier, 1, 64)
         check_int("dummies", self.dummies, 1, 4)
-        if not isinstance(self.kit, str):
-            raise ValueError(f"kit: {self.kit!r} is not a kit name")
-        tech.check_kit(self.kit)
 
     @property
     def model(self):
@@ -52,6 +59,12 @@ class Mos:
     def is_dummy(self, index):
         return index < self.dummies or index >= self.dummies + self.active
 
+    def plan(self):
+        gates = ["B" if self.is_dummy(index) else "G" for index in range(self.gates)]
+        labels = ["MD" if net == "B" else "M" for net in gates]
+        return Plan(self.device, self.w, self.l, tuple(region_nets(self)), tuple(gates), tuple(labels),
+                    body="B", source="S", straps=(("D", "met1"),))
+
 
 def region_nets(mos: Mos):
     """Net of each diffusion region, left to right: S, D or B.
@@ -63,6 +76,62 @@ def region_nets(mos: Mos):
     """
     active = ["S" if index % 2 == 0 else "D" for index in range(mos.active + 1)]
     return ["B"] * mos.dummies + active + ["B"] * mos.dummies
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What one diffusion strip carries, left to right, and the straps above it.
+
+    A finger whose gate is on the body net is a dummy. A body region with no active finger
+    beside it runs down on li to the tap. Regions on the source net run down on met1, to
+    their own strap or, when the source is the body, to the body rail. Every other region
+    runs up on met1 to its net's strap, or into the gate strap when its net is the gate's.
+    """
+
+    device: str
+    w: float
+    l: float
+    regions: tuple
+    gates: tuple
+    labels: tuple       # instance name stem of each finger
+    body: str
+    source: str
+    straps: tuple       # (net, metal) of each strap above the strip, upwards
+
+    @property
+    def model(self):
+        return tech.DEVICES[self.device]
+
+    @property
+    def is_p(self):
+        return self.device.startswith("pfet")
+
+    @property
+    def active(self):
+        return [index for index, net in enumerate(self.gates) if net != self.body]
+
+    @property
+    def gate(self):
+        nets = {self.gates[index] for index in self.active}
+        if len(nets) != 1:
+            raise ValueError(f"gates: active fingers on {sorted(nets)}; one gate net is drawn")
+        return nets.pop()
+
+    def route(self, index):
+        """Where region `index` is wired: tap, source, gate or the strap's number."""
+        net = self.regions[index]
+        beside_active = any(0 <= gate < len(self.gates) and self.gates[gate] != self.body
+                            for gate in (index - 1, index))
+        if net == self.body and not beside_active:
+            return "tap"
+        if net == self.source:
+            return "source"
+        if net == self.gate:
+            return "gate"
+        for number, (strap, _) in enumerate(self.straps):
+            if strap == net:
+                return number
+        raise ValueError(f"regions: {net} at region {index} has no strap")
 
 
 @dataclass(frozen=True)
@@ -87,17 +156,17 @@ class Strip:
         return [edges[2 * k + 1] - edges[2 * k] for k in range(len(self.gate_left) + 1)]
 
 
-def strip(mos: Mos) -> Strip:
-    gate = nm(mos.l)
+def strip(w, l, gates) -> Strip:
+    gate = nm(l)
     inner = 2 * rule("licon.11") + rule("licon.1")
     end = rule("licon.11") + rule("licon.1") + rule("licon.5c")
     pitch = gate + inner
-    gate_left = [end + index * pitch for index in range(mos.gates)]
+    gate_left = [end + index * pitch for index in range(gates)]
     columns = [end - rule("licon.11") - rule("licon.1") // 2]
     columns += [left + gate + inner // 2 for left in gate_left[:-1]]
     columns.append(gate_left[-1] + gate + rule("licon.11") + rule("licon.1") // 2)
     length = gate_left[-1] + gate + end
-    return Strip(nm(mos.w), gate, tuple(gate_left), tuple(columns), length)
+    return Strip(nm(w), gate, tuple(gate_left), tuple(columns), length)
 
 
 @dataclass(frozen=True)
@@ -106,40 +175,46 @@ class Rows:
 
     contacts: tuple     # licon run of every contact column
     metal: tuple        # met1 over the mcons of a column
-    drain: tuple
+    straps: tuple       # one (bottom, top) per strap above the strip
     gate: tuple
-    source: tuple
+    source: tuple       # None when the source runs to the body rail
     dummy_contact: tuple
     implant: int        # where the diffusion's implant meets the tap's
     tap: tuple
     body: tuple
 
 
-def rows(mos: Mos, strip: Strip) -> Rows:
+def rows(plan: Plan, strip: Strip) -> Rows:
     licon, mcon = rule("licon.1"), rule("ct.1")
-    strap, space = STRAP_NM, rule("met1.2")
+    strap, space = STRAP_NM, rule("m1.2")
 
     # one column's cuts; every column has the same
     licons = cut_positions(rule("licon.5c"), strip.width - rule("licon.5c"), licon, rule("licon.2"))
     if not licons:
-        raise ValueError(f"w: {mos.w} um holds no contact")
+        raise ValueError(f"w: {plan.w} um holds no contact")
     contacts = (licons[0], licons[-1] + licon)
     mcons = cut_positions(*contacts, mcon, rule("ct.2"))
-    metal = (mcons[0] - rule("met1.5"), mcons[-1] + mcon + rule("met1.5"))
+    metal = (mcons[0] - rule("m1.5"), mcons[-1] + mcon + rule("m1.5"))
 
-    # straps: drain and gate above the strip, source below it
-    drain = (metal[1] + space, metal[1] + space + strap)
-    gate = (drain[1] + space, drain[1] + space + strap)
-    source = (metal[0] - space - strap, metal[0] - space)
+    # straps above the strip, then the gate; the source strap below it
+    straps = []
+    bottom = metal[1] + space
+    for _ in plan.straps:
+        straps.append((bottom, bottom + strap))
+        bottom += strap + space
+    gate = (bottom, bottom + strap)
+    source = None
+    if plan.source != plan.body:
+        source = (metal[0] - space - strap, metal[0] - space)
 
     # Dummy gates are contacted under the strip. On a pfet the contact also keeps
     # licon.9 from the diffusion's psdm, whose edge lies implant_gap below the strip.
     implant_gap = max(rule("n/psd.5a"), rule("n/psd.7"))
     clearance = max(rule("licon.14"), rule("npc.4") + rule("licon.15"))
-    if mos.is_p:
+    if plan.is_p:
         clearance = max(clearance, implant_gap + rule("licon.9"))
     dummy_contact = (-clearance - licon, -clearance)
-    if mos.is_p:
+    if plan.is_p:
         implant = -implant_gap
     else:
         implant = min(-implant_gap, dummy_contact[0] - rule("licon.9"))
@@ -147,11 +222,12 @@ def rows(mos: Mos, strip: Strip) -> Rows:
     # Body tap under the body rail, as high as the rail, the implants and the dummy
     # contacts allow. Across the row the tap encloses its licons as a diffusion would.
     tap_half = licon // 2 + rule("licon.5c")
-    tap_top = min(source[0] - space - strap // 2 + tap_half,
+    lowest_metal = source[0] if source else metal[0]
+    tap_top = min(lowest_metal - space - strap // 2 + tap_half,
                   implant - max(rule("n/psd.5b"), rule("n/psd.7")),
                   dummy_contact[0] - rule("licon.14"))
     tap_middle = tap_top - tap_half
-    return Rows(contacts, metal, drain, gate, source, dummy_contact, implant,
+    return Rows(contacts, metal, tuple(straps), gate, source, dummy_contact, implant,
                 (tap_middle - tap_half, tap_top), (tap_middle - strap // 2, tap_middle + strap // 2))
 
 
@@ -169,48 +245,92 @@ def _poly_bar(canvas, centres, bottom, top):
     return bar
 
 
-def _contact_columns(canvas, mos, strip, rows):
-    """A licon and li column in every region, joined to its strap or to the body tap.
+def _strap_reach():
+    """Half width of a strap's end beyond its outer column, enough for a via there."""
+    return max(rule("ct.1") // 2 + rule("m1.4"), rule("via.1a") // 2 + rule("via.4a"))
 
-    S and D columns carry mcons and met1 down to the source strap or up to the drain strap.
-    Body columns run on li down to the tap, under the source strap.
+
+def _via_in_strap(canvas, x, strap):
+    """One via centred on column `x` in the middle of a strap row, on a met1 pad that encloses it."""
+    half = rule("via.1a") // 2
+    middle = (strap[0] + strap[1]) // 2
+    canvas.box("met1", x - _strap_reach(), strap[0], x + _strap_reach(), strap[1])
+    canvas.cuts("via", x - half, middle - half, x + half, middle + half)
+
+
+def _contact_columns(canvas, plan, strip, rows):
+    """A licon and li column in every region, wired as the plan routes it.
+
+    Columns running up may pass only met2 straps on their way, so that met1 meets met1 of
+    its own net alone.
     """
     half = rule("licon.1") // 2
-    half_metal = rule("ct.1") // 2 + rule("met1.4")
+    half_metal = rule("ct.1") // 2 + rule("m1.4")
     tap_li = (rows.tap[0] + rows.tap[1]) // 2 - half
-    for x, net in zip(strip.columns, region_nets(mos)):
+    for index, x in enumerate(strip.columns):
+        route = plan.route(index)
         canvas.cuts("licon", x - half, rows.contacts[0], x + half, rows.contacts[1])
-        li_bottom = tap_li if net == "B" else rows.contacts[0] - rule("li.5")
+        li_bottom = tap_li if route == "tap" else rows.contacts[0] - rule("li.5")
         canvas.box("li", x - half, li_bottom, x + half, rows.contacts[1] + rule("li.5"))
-        if net == "B":
+        if route == "tap":
             continue
         canvas.cuts("mcon", x - half, rows.contacts[0], x + half, rows.contacts[1])
-        if net == "D":
-            canvas.box("met1", x - half_metal, rows.metal[0], x + half_metal, rows.drain[1])
-        else:
-            canvas.box("met1", x - half_metal, rows.source[0], x + half_metal, rows.metal[1])
+        if route == "source":
+            bottom = rows.source[0] if rows.source else rows.body[0]
+            canvas.box("met1", x - half_metal, bottom, x + half_metal, rows.metal[1])
+            continue
+        number = len(plan.straps) if route == "gate" else route
+        passed = [metal for _, metal in plan.straps[:number]]
+        if "met1" in passed:
+            raise ValueError(f"regions: {plan.regions[index]} would cross a met1 strap")
+        top = rows.gate[1] if route == "gate" else rows.straps[number][1]
+        canvas.box("met1", x - half_metal, rows.metal[0], x + half_metal, top)
+        if route != "gate" and plan.straps[number][1] == "met2":
+            _via_in_strap(canvas, x, rows.straps[number])
 
 
-def _gate_strap(canvas, mos, strip, rows):
-    """Active fingers up to a contacted poly bar under the gate strap."""
-    indices = [index for index in range(mos.gates) if not mos.is_dummy(index)]
+def _straps(canvas, plan, strip, rows):
+    """Each strap across its net's columns; returns the strap boxes by net."""
+    half_metal = _strap_reach()
+    boxes = {}
+    for number, (net, metal) in enumerate(plan.straps):
+        xs = [x for index, x in enumerate(strip.columns) if plan.route(index) == number]
+        if not xs:
+            raise ValueError(f"straps: {net} has no region")
+        box = kdb.Box(xs[0] - half_metal, rows.straps[number][0], xs[-1] + half_metal, rows.straps[number][1])
+        canvas.box(metal, box.left, box.bottom, box.right, box.top)
+        boxes[net] = (metal, box)
+    if rows.source:
+        xs = [x for index, x in enumerate(strip.columns) if plan.route(index) == "source"]
+        box = kdb.Box(xs[0] - half_metal, rows.source[0], xs[-1] + half_metal, rows.source[1])
+        canvas.box("met1", box.left, box.bottom, box.right, box.top)
+        boxes[plan.source] = ("met1", box)
+    return boxes
+
+
+def _gate_strap(canvas, plan, strip, rows):
+    """Active fingers up to a contacted poly bar under the gate strap; returns the strap."""
     middle = (rows.gate[0] + rows.gate[1]) // 2
     half = rule("licon.1") // 2
-    for index in indices:
+    for index in plan.active:
         left = strip.gate_left[index]
         canvas.box("poly", left, -rule("poly.8"), left + strip.gate, middle)
-    centres = [strip.centre(index) for index in indices]
+    centres = [strip.centre(index) for index in plan.active]
     bar = _poly_bar(canvas, centres, middle - half, middle + half)
     for x in centres:
         canvas.cuts("mcon", x - half, middle - half, x + half, middle + half)
-    return bar
+    canvas.box("met1", bar[0], rows.gate[0], bar[2], rows.gate[1])
+    return kdb.Box(bar[0], rows.gate[0], bar[2], rows.gate[1])
 
 
-def _dummy_gates(canvas, mos, strip, rows):
+def _dummy_gates(canvas, plan, strip, rows):
     """Each end's dummies joined by a poly bar under the strip, with li out to the outer body column."""
     half = rule("licon.1") // 2
-    ends = (range(mos.dummies), range(mos.gates - mos.dummies, mos.gates))
+    active = plan.active
+    ends = (range(active[0]), range(active[-1] + 1, len(plan.gates)))
     for indices, column in zip(ends, (strip.columns[0], strip.columns[-1])):
+        if not indices:
+            continue
         for index in indices:
             left = strip.gate_left[index]
             canvas.box("poly", left, rows.dummy_contact[0], left + strip.gate, strip.width + rule("poly.8"))
@@ -232,43 +352,43 @@ def _body_tap(canvas, strip, rows):
     canvas.box("li", min(first - rule("li.5"), strip.columns[0] - half), middle - half,
                max(last + rule("li.5"), strip.columns[-1] + half), middle + half)
     xs, _ = canvas.cuts("mcon", first, middle - half, last, middle + half)
-    return (xs[0] - rule("met1.4"), rows.body[0], xs[-1] + rule("ct.1") + rule("met1.4"), rows.body[1])
+    rail = kdb.Box(xs[0] - rule("m1.4"), rows.body[0], xs[-1] + rule("ct.1") + rule("m1.4"), rows.body[1])
+    canvas.box("met1", rail.left, rail.bottom, rail.right, rail.top)
+    return rail
 
 
-def _implants(canvas, mos, strip, rows):
-    diffusion_side, tap_side = ("psdm", "nsdm") if mos.is_p else ("nsdm", "psdm")
+def _implants(canvas, plan, strip, rows):
+    diffusion_side, tap_side = ("psdm", "nsdm") if plan.is_p else ("nsdm", "psdm")
     diffusion = rule("n/psd.5a")
     tap = rule("n/psd.5b")
     canvas.box(diffusion_side, -diffusion, rows.implant, strip.length + diffusion, strip.width + diffusion)
     canvas.box(tap_side, -tap, rows.tap[0] - tap, strip.length + tap, rows.implant)
-    if mos.is_p:
+    if plan.is_p:
         well = max(rule("difftap.8"), rule("difftap.10"))
         canvas.box("nwell", -well, rows.tap[0] - well, strip.length + well, strip.width + well)
 
 
-def _ports(canvas, mos, strip, rows, gate_bar, body_rail):
-    half_metal = rule("ct.1") // 2 + rule("met1.4")
-    nets = region_nets(mos)
-    drains = [x for x, net in zip(strip.columns, nets) if net == "D"]
-    sources = [x for x, net in zip(strip.columns, nets) if net == "S"]
-    canvas.port("G", "met1", gate_bar[0], rows.gate[0], gate_bar[2], rows.gate[1])
-    canvas.port("D", "met1", drains[0] - half_metal, rows.drain[0], drains[-1] + half_metal, rows.drain[1])
-    canvas.port("S", "met1", sources[0] - half_metal, rows.source[0], sources[-1] + half_metal, rows.source[1])
-    canvas.port("B", "met1", *body_rail)
+def draw_plan(canvas, plan: Plan):
+    """Draw one strip with its straps, gate, dummies and tap; returns (metal, box) of every net's strap.
+
+    The strip's lower left corner is at the origin.
+    """
+    layout = strip(plan.w, plan.l, len(plan.gates))
+    heights = rows(plan, layout)
+    canvas.box("diff", 0, 0, layout.length, layout.width)
+    _contact_columns(canvas, plan, layout, heights)
+    terminals = _straps(canvas, plan, layout, heights)
+    terminals[plan.gate] = ("met1", _gate_strap(canvas, plan, layout, heights))
+    _dummy_gates(canvas, plan, layout, heights)
+    terminals[plan.body] = ("met1", _body_tap(canvas, layout, heights))
+    _implants(canvas, plan, layout, heights)
+    return terminals
 
 
 def draw(mos: Mos, name: str) -> Canvas:
     canvas = Canvas(name)
-    plan = strip(mos)
-    heights = rows(mos, plan)
-
-    canvas.box("diff", 0, 0, plan.length, plan.width)
-    _contact_columns(canvas, mos, plan, heights)
-    gate_bar = _gate_strap(canvas, mos, plan, heights)
-    _dummy_gates(canvas, mos, plan, heights)
-    body_rail = _body_tap(canvas, plan, heights)
-    _implants(canvas, mos, plan, heights)
-    _ports(canvas, mos, plan, heights, gate_bar, body_rail)
-
+    terminals = draw_plan(canvas, mos.plan())
+    for net in ("G", "D", "S", "B"):
+        canvas.port(net, *terminals[net])
     canvas.move_to_origin()
     return canvas

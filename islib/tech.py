@@ -22,6 +22,10 @@ LAYERS = {
     "met1": (68, 20),
     "met1_label": (68, 5),
     "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
 }
 
 # Rule values in um, under their names in the SkyWater SKY130 periphery rules.
@@ -54,9 +58,16 @@ RULES = {
     "li.5": 0.08,         # li enclosure of licon, one direction
     "ct.1": 0.17,         # mcon size
     "ct.2": 0.19,         # mcon spacing
-    "met1.2": 0.14,       # met1 spacing
-    "met1.4": 0.03,       # met1 enclosure of mcon
-    "met1.5": 0.06,       # met1 enclosure of mcon, one direction
+    "m1.2": 0.14,         # met1 spacing
+    "m1.4": 0.03,         # met1 enclosure of mcon
+    "m1.5": 0.06,         # met1 enclosure of mcon, one direction
+    "via.1a": 0.15,       # via size
+    "via.2": 0.17,        # via spacing
+    "via.4a": 0.055,      # met1 enclosure of via
+    "via.5a": 0.085,      # met1 enclosure of via, one direction
+    "m2.2": 0.14,         # met2 spacing
+    "m2.4": 0.055,        # met2 enclosure of via
+    "m2.5": 0.085,        # met2 enclosure of via, one direction
 }
 
 # Devices that the library draws, with the kit's model names

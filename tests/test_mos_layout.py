@@ -6,6 +6,9 @@ from islib.mos import Mos, draw, region_nets, strip
 from islib.tech import LAYERS
 
 
+MOS_CELLS = sorted(name for name, cell in cells.CELLS.items() if isinstance(cell, Mos))
+
+
 def region(canvas, name):
     return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name])))
 
@@ -17,11 +20,16 @@ def gates(canvas):
 
 
 def labels(canvas):
-    layer = canvas.layout.layer(*LAYERS["met1_label"])
-    return {shape.text_string: shape.text_pos for shape in canvas.cell.shapes(layer).each()}
+    """Every port label with its metal and position."""
+    found = {}
+    for metal in ("met1", "met2"):
+        layer = canvas.layout.layer(*LAYERS[f"{metal}_label"])
+        for shape in canvas.cell.shapes(layer).each():
+            found[shape.text_string] = (metal, shape.text_pos)
+    return found
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", MOS_CELLS)
 def test_finger_and_dummy_count(name):
     mos = cells.CELLS[name]
     canvas = cells.draw(name)
@@ -32,7 +40,7 @@ def test_finger_and_dummy_count(name):
     assert region(canvas, "diff").merged().count() == 1
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", MOS_CELLS)
 def test_every_gate_at_one_pitch(name):
     mos = cells.CELLS[name]
     found = gates(cells.draw(name))
@@ -86,21 +94,19 @@ def test_length_of_odd_grid_steps_draws_on_grid():
 
 def test_strip_length_adds_up():
     mos = Mos("pfet_01v8", w=1, l=0.3, fingers=5, dummies=3)
-    plan = strip(mos)
+    plan = strip(mos.w, mos.l, mos.gates)
     assert sum(plan.region_widths()) + mos.gates * plan.gate == plan.length
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
-def test_pins_on_met1(name):
+def test_one_label_per_port_on_its_pin(name):
     canvas = cells.draw(name)
     found = labels(canvas)
-    assert set(found) == {"D", "G", "S", "B"}
-    met1 = region(canvas, "met1")
-    pins = region(canvas, "met1_pin")
-    for position in found.values():
+    assert sorted(found) == sorted(cells.ports(name))
+    for metal, position in found.values():
         probe = kdb.Region(kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
-        assert not (probe & met1).is_empty()
-        assert not (probe & pins).is_empty()
+        assert not (probe & region(canvas, metal)).is_empty()
+        assert not (probe & region(canvas, f"{metal}_pin")).is_empty()
 
 
 def test_pfet_sits_in_nwell_with_ntap():
