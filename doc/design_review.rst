@@ -29,7 +29,7 @@ First review
      - A self-biased 90/180 µm inverter draws 2.72 mA at tt, 0.67 mA at ss_cold and 6.2 mA at ff_hot. At ss_cold R_in is near 115 Ω and S11 near -8 dB across the band.
      - blocks s11, idd
      - The mirror holds the M1 current, through a PMOS head device or an AC-coupled PMOS gate biased from a replica.
-     - ``studies/review2`` (``case1_x1``, outside CI) gives 2.50 mA at tt, 0.58 mA at ss_cold and 5.97 mA at ff_hot for the plain inverter with hsa set. Not written yet: the ac and supply benches on the schematic at ss_cold and ff_hot.
+     - ``studies/review2`` (``case1_x1``, outside CI) gives 2.50 mA at tt, 0.58 mA at ss_cold and 5.97 mA at ff_hot for the plain inverter with hsa set. That study drew 5 µm fingers, while the cell ``inverter_m1`` has fingers of 3.75 µm, which fall in other model bins, so its current will differ. Not written yet: the ac and supply benches on the schematic at ss_cold and ff_hot.
    * - 4
      - The NF budget left out the noise of R_F, the device temperature and the channel noise of the sky130 models. A schematic run with an NMOS M3 at 60 mS gave 4.0 to 4.5 dB at tt and near 5.4 dB at ss_hot, and a 0.15 µm M3 had more flicker than thermal noise at 0.2 GHz.
      - blocks nf
@@ -109,7 +109,7 @@ A second design review read the plan and the specification and found two more ca
      - A mirror whose output is a multi-finger device and whose reference is one finger of another width held its ratio only within 0.76 to 1.30 over the corners.
      - wrong figure
      - Every mirror is built from unit devices, the reference included.
-     - Not written yet: the supply bench's branch currents at every corner, on row ``islib:bench:supply``.
+     - The ``Mirror`` dataclass builds input and output from one unit and places the units by ``islib.placement``. ``test_mirror_holds_its_ratio`` runs ``mirror_n`` and ``mirror_p`` at tt with the output held at the input's voltage and asks for 4 and 2 within 0.1 %, and ``test_mirror_drawing_follows_its_row`` reads each unit's drain from the layout's metal. Not written yet: the supply bench's branch currents at every corner, on row ``islib:bench:supply``.
    * - 17
      - ngspice ignored ``m=`` on the kit's res_high_po and cap_mim_m3_1 subcircuits, so a parallel pair simulated as one device.
      - wrong figure

@@ -1,6 +1,8 @@
 """The library's test cells, each a dataclass with its generator and writers."""
 
-from islib import lef, mos, spice
+from islib import inverter, lef, mirror, mos, spice
+from islib.inverter import InverterPair
+from islib.mirror import Mirror
 from islib.mos import Mos
 
 CELLS = {
@@ -10,18 +12,53 @@ CELLS = {
     "mos_p_l030": Mos("pfet_01v8", w=5, l=0.3, fingers=4),
     "mos_n_m2": Mos("nfet_01v8", w=2, l=0.15, fingers=3, multiplier=2),
     "mos_p_f3": Mos("pfet_01v8", w=1, l=0.15, fingers=3, dummies=2),
+    "inverter": InverterPair(Mos("nfet_01v8", w=1, l=0.15, fingers=2),
+                             Mos("pfet_01v8", w=2, l=0.15, fingers=2)),
+    "inverter_m1": InverterPair(Mos("nfet_01v8", w=3.75, l=0.15, fingers=24),
+                                Mos("pfet_01v8", w=3.75, l=0.15, fingers=48)),
+    "mirror_n": Mirror("nfet_01v8", w=2, l=1, fingers=2, ratio=(1, 4), pattern="common_centroid"),
+    "mirror_p": Mirror("pfet_01v8", w=2, l=1, fingers=2, ratio=(1, 2), pattern="interdigitated"),
 }
 
 
+def ports(name):
+    cell = CELLS[name]
+    if isinstance(cell, Mos):
+        return ["D", "G", "S", "B"]
+    if isinstance(cell, Mirror):
+        return cell.ports
+    return list(inverter.PORTS)
+
+
+def draw_cell(name, cell):
+    if isinstance(cell, Mos):
+        return mos.draw(cell, name)
+    if isinstance(cell, Mirror):
+        return mirror.draw(cell, name)
+    return inverter.draw(cell, name)
+
+
+def netlist_of(name, cell):
+    if isinstance(cell, Mos):
+        return spice.mos_cell(name, cell)
+    if isinstance(cell, Mirror):
+        return spice.subcircuit(name, cell.ports, spice.instances(cell.plan()))
+    lines = spice.instances(cell.plan("n")) + spice.instances(cell.plan("p"))
+    return spice.subcircuit(name, inverter.PORTS, lines)
+
+
 def draw(name):
-    return mos.draw(CELLS[name], name)
+    return draw_cell(name, CELLS[name])
 
 
 def netlist(name):
-    return spice.mos_cell(name, CELLS[name])
+    return netlist_of(name, CELLS[name])
 
 
 def abstract(name):
     cell = CELLS[name]
-    body = "POWER" if cell.is_p else "GROUND"
-    return lef.abstract(name, draw(name), uses={"B": body})
+    if isinstance(cell, Mos):
+        uses = {"B": "POWER" if cell.is_p else "GROUND"}
+    else:
+        uses = {"VDD": "POWER", "VSS": "GROUND"}
+    return lef.abstract(name, draw(name), uses=uses)

@@ -73,10 +73,10 @@ def test_junctions_by_hand(fingers):
 
 def test_perimeter_holds_the_gate_edges():
     """permod = 1: every perimeter is at least the gate width that the model takes off."""
-    for name, mos in cells.CELLS.items():
+    for name in cells.CELLS:
         for line in devices(cells.netlist(name)):
             values = sizes(line)
-            assert min(values["pd"], values["ps"]) > mos.w, (name, line[0])
+            assert min(values["pd"], values["ps"]) > values["W"], (name, line[0])
 
 
 def test_no_multiplier_on_instances():
@@ -118,11 +118,10 @@ def test_lef_pins_match_layout(name):
     canvas = cells.draw(name)
     box = canvas.bbox()
     assert size == (box.width(), box.height())
-    assert set(pins) == {"D", "G", "S", "B"}
+    assert sorted(pins) == sorted(cells.ports(name))
     for pin, shapes in canvas.pins.items():
-        drawn = [(box.left, box.bottom, box.right, box.top) for _, box in shapes]
-        assert [entry[0] for entry in pins[pin]] == ["met1"] * len(drawn)
-        assert [entry[1] for entry in pins[pin]] == drawn
+        assert [entry[0] for entry in pins[pin]] == [metal for metal, _ in shapes]
+        assert [entry[1] for entry in pins[pin]] == [(box.left, box.bottom, box.right, box.top) for _, box in shapes]
 
 
 def test_unknown_cell_is_refused(tmp_path):

@@ -1,0 +1,103 @@
+"""CMOS inverter pair: an nfet and a pfet array with joined gates and drains."""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from islib.draw import Canvas, rule
+from islib.mos import STRAP_NM, Mos, Plan, draw_plan, region_nets, rows, strip
+from islib.params import check_choice
+
+PORTS = ["IN", "OUT", "VDD", "VSS"]
+
+
+@dataclass(frozen=True)
+class InverterPair:
+    n: Mos
+    p: Mos
+
+    def __post_init__(self):
+        for field, want in (("n", "nfet"), ("p", "pfet")):
+            value = getattr(self, field)
+            if not isinstance(value, Mos) or not value.device.startswith(want):
+                raise ValueError(f"{field}: {value!r} is not a {want} Mos")
+        if self.n.kit != self.p.kit:
+            raise ValueError(f"p: kit {self.p.kit!r} differs from the nfet's {self.n.kit!r}")
+
+    def plan(self, half):
+        """One half's strip: sources and dummies on its rail, drains on OUT, gates on IN."""
+        check_choice("half", half, ("n", "p"))
+        mos = self.n if half == "n" else self.p
+        rail = "VSS" if half == "n" else "VDD"
+        regions = tuple({"S": rail, "B": rail, "D": "OUT"}[net] for net in region_nets(mos))
+        gates = tuple(rail if mos.is_dummy(index) else "IN" for index in range(mos.gates))
+        labels = tuple(half.upper() + ("D" if net == rail else "") for net in gates)
+        return Plan(mos.device, mos.w, mos.l, regions, gates, labels,
+                    body=rail, source=rail, straps=(("OUT", "met1"),))
+
+
+def _gate_gap():
+    """Centre to centre distance of the two gate straps, so their cuts and li keep apart."""
+    return rule("licon.1") + max(rule("licon.2"), rule("ct.2"), rule("li.3"))
+
+
+def draw(pair: InverterPair, name: str) -> Canvas:
+    """The nfet at the bottom, the pfet mirrored above it, gate straps face to face between.
+
+    Met2 columns join the two drain straps across the gate straps.
+    """
+    plans = {half: pair.plan(half) for half in ("n", "p")}
+    strips = {half: strip(plan.w, plan.l, len(plan.gates)) for half, plan in plans.items()}
+    heights = {half: rows(plans[half], strips[half]) for half in plans}
+    halves, terminals = {}, {}
+    for half, plan in plans.items():
+        halves[half] = Canvas(f"{name}_{half}")
+        terminals[half] = draw_plan(halves[half], plan)
+
+    # centre the shorter strip under the longer one
+    longest = max(item.length for item in strips.values())
+    shift = {half: (longest - item.length) // 2 // 5 * 5 for half, item in strips.items()}
+    gate_n = sum(heights["n"].gate) // 2
+    gate_p = sum(heights["p"].gate) // 2
+    moves = {"n": kdb.Trans(shift["n"], 0),
+             "p": kdb.Trans(kdb.Trans.M0, kdb.Vector(shift["p"], gate_n + _gate_gap() + gate_p))}
+
+    canvas = Canvas(name)
+    placed = {}
+    for half in plans:
+        canvas.place(halves[half], moves[half])
+        placed[half] = {net: (metal, box.transformed(moves[half])) for net, (metal, box) in terminals[half].items()}
+
+    # Gate straps and poly bars joined over the span they share. The bars are closer than
+    # poly.2, so they must be one shape.
+    gate_boxes = [placed[half]["IN"][1] for half in plans]
+    left = max(box.left for box in gate_boxes)
+    right = min(box.right for box in gate_boxes)
+    canvas.box("met1", left, gate_boxes[0].bottom, right, gate_boxes[1].top)
+    canvas.box("poly", left, gate_boxes[0].center().y, right, gate_boxes[1].center().y)
+
+    # Met2 columns at the drain columns of the half that has fewer, each with a via in both
+    # drain straps. A strap is lengthened wherever a via lands near or beyond its end, which
+    # is safe because nothing else on met1 shares its row.
+    drains = {half: [x + shift[half] for index, x in enumerate(strips[half].columns)
+                     if plans[half].regions[index] == "OUT"] for half in plans}
+    xs = min(drains.values(), key=len)
+    straps = [placed[half]["OUT"][1] for half in plans]
+    reach = rule("via.1a") // 2 + rule("via.4a")
+    half_via, half_column = rule("via.1a") // 2, STRAP_NM // 2
+    columns = []
+    for x in xs:
+        column = kdb.Box(x - half_column, straps[0].bottom, x + half_column, straps[1].top)
+        canvas.box("met2", column.left, column.bottom, column.right, column.top)
+        columns.append(column)
+        for strap in straps:
+            middle = strap.center().y
+            canvas.box("met1", min(x - reach, strap.left), strap.bottom, max(x + reach, strap.right), strap.top)
+            canvas.cuts("via", x - half_via, middle - half_via, x + half_via, middle + half_via)
+
+    canvas.port("IN", *placed["n"]["IN"])
+    canvas.port("OUT", "met2", columns[len(columns) // 2])
+    canvas.port("VDD", *placed["p"]["VDD"])
+    canvas.port("VSS", *placed["n"]["VSS"])
+    canvas.move_to_origin()
+    return canvas

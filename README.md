@@ -4,6 +4,12 @@ Islib is a Python library of layout primitives for SKY130, drawn with klayout.db
 
 The first cells are MOS finger arrays. The fingers share one diffusion strip at one poly pitch, with the gate strap on top, the drain strap under it, the source strap below the strip and the body rail with its tap at the bottom. Every strap is on met1 and carries its port label. One or more dummy fingers sit on the same strip at each end, so every active finger sees the same poly pitch and diffusion on both sides. A dummy's gate is contacted under the strip and tied to the body on li. Its inner diffusion is shared with the outer active finger, and every region further out is tied to the body. The nfet gets a ptap and the pfet an ntap inside its n-well.
 
+A strip can carry more than one device. Regions on the source net run down on met1 to the source strap, or straight to the body rail where source and body are one net, and drains run up on met1 to their strap. A second drain net is strapped on met2, which the other net's met1 columns pass under. A drain on the gate net (a diode) runs up into the gate strap itself.
+
+The current mirror is one such strip. Its input (A) and output (B) are built from one unit of an even number of fingers, so each unit starts and ends on the source and its drain regions are its own. The units follow a row from `islib.placement`, such as `D B B A B B D` for 1:4 common centroid, where D is a dummy. Sources, body and dummies sit on one rail (VSS for an nfet mirror, VDD for a pfet one), the input is diode-connected, and the output is strapped on met2. The same row feeds the netlist and the layout, and `check_pattern` holds it to its rule: equal centroids in x and y for common centroid, and for interdigitated no two units of the smaller device side by side with the larger device's runs at most one apart. A ratio that a pattern cannot hold exactly is refused rather than rounded, so 1:1 common centroid is refused with a pointer to 2:2.
+
+The inverter pair puts the nfet strip at the bottom and the pfet strip, mirrored, above it. The two gate straps meet face to face in the middle, where their poly bars and met1 are joined, and met2 columns join the two drain straps across them. VSS runs along the bottom and VDD along the top, each over its own tap.
+
 The netlist lists every finger as its own kit device in drawing order, dummies included, with the diffusion area and perimeter that each finger shares. A perimeter runs round its whole region, gate edge included, because the kit's models set `permod = 1` and subtract the gate width themselves. The dummies' outer diffusion is on the body rather than on the finger's net because Magic gives a device whose source and drain are one net the whole net's diffusion on top of every other device's share, which would inflate that net's capacitance in the extracted netlist.
 
 ## Set-up
@@ -39,9 +45,19 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `mos_n_m2` | nfet_01v8 | 3 | 2 | 2 µm | 0.15 µm | 1 |
 | `mos_p_f3` | pfet_01v8 | 3 | 1 | 1 µm | 0.15 µm | 2 |
 
-Every cell has ports D, G, S and B. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+| Cell | nfet | pfet | L |
+|---|---|---|---|
+| `inverter` | 2 fingers of 1 µm | 2 fingers of 2 µm | 0.15 µm |
+| `inverter_m1` | 24 fingers of 3.75 µm (90 µm) | 48 fingers of 3.75 µm (180 µm) | 0.15 µm |
 
-The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only.
+| Cell | Device | Ratio | Pattern | Row | Unit | L |
+|---|---|---|---|---|---|---|
+| `mirror_n` | nfet_01v8 | 1:4 | common centroid | `D B B A B B D` | 2 fingers of 2 µm | 1 µm |
+| `mirror_p` | pfet_01v8 | 1:2 | interdigitated | `D B A B D` | 2 fingers of 2 µm | 1 µm |
+
+The MOS cells have ports D, G, S and B, the inverters IN, OUT, VDD and VSS, and the mirrors IN, OUT and their rail. `inverter_m1` is the size that the LNA's M1 starts from, with fingers under 4 µm to keep the gate resistance low. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+
+The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end.
 
 ## Layout
 
