@@ -1,6 +1,6 @@
 # MOS array sweep
 
-The MOS cells in sign-off show only a few points inside the `Mos` limits. This study draws nine more arrays at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
+The MOS cells in sign-off show only a few points inside the `Mos` and `Mirror` limits. This study draws nine more arrays, four mirrors and four inverter pairs at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
 
 | Cell | Device | W (µm) | L (µm) | Fingers | Multiplier | Dummies per end |
 |---|---|---|---|---|---|---|
@@ -14,9 +14,23 @@ The MOS cells in sign-off show only a few points inside the `Mos` limits. This s
 | sweep_p_l035 | pfet_01v8 | 0.42 | 0.35 | 7 | 1 | 1 |
 | sweep_p_l0155 | pfet_01v8 | 1.5 | 0.155 | 4 | 1 | 2 |
 
+| Mirror | Device | W (µm) | L (µm) | Fingers per unit | Ratio | Pattern | Dummies per end |
+|---|---|---|---|---|---|---|---|
+| sweep_mirror_n_1_8 | nfet_01v8 | 0.42 | 0.15 | 2 | 1:8 | common centroid | 1 |
+| sweep_mirror_p_3_5 | pfet_01v8 | 1.005 | 0.5 | 4 | 3:5 | interdigitated | 2 |
+| sweep_mirror_n_long | nfet_01v8 | 10 | 20 | 2 | 2:2 | common centroid | 1 |
+| sweep_mirror_p_4_1 | pfet_01v8 | 0.42 | 0.155 | 6 | 4:1 | common centroid | 4 |
+
+| Inverter | nfet W × fingers, L (µm) | pfet W × fingers, L (µm) | Why |
+|---|---|---|---|
+| sweep_inverter_min | 0.42 × 1, 0.15 | 0.42 × 1, 0.15 | smallest pair |
+| sweep_inverter_odd | 1 × 3, 0.18, 2 dummies | 2 × 5, 0.18 | odd finger counts, a dummy beside a drain |
+| sweep_inverter_wide_n | 4 × 10, 0.5 | 1 × 2, 0.15 | nfet strip longer than the pfet's |
+| sweep_inverter_near | 1 × 3, 0.15 | 1 × 2, 0.15 | strips one pitch apart in length, so a drain via lands beyond a strap's end |
+
 ## Result
 
-In the `make sweep` run on the commit that put the dummies on the active strip, all nine cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
+In the `make sweep` run on commit 6548f1d, all 17 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. The nine arrays had passed before, on the commit that put the dummies on the active strip. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
 
 Two earlier runs set the limits. A 30 µm pfet finger failed Magic's latch-up rule LU.3 (P-diff more than 15 µm from its N-tap), because the body tap runs along one side only, so the `Mos` dataclass stops at 10 µm per finger and wider devices take more fingers. A 0.36 µm nfet finger, where the kit's nfet model bins start, failed Magic's diff/tap.2 (transistor width under 0.42 µm), so the lower limit stays at 0.42 µm for both devices.
 
