@@ -30,7 +30,7 @@ CASES = {
                                        Mos("pfet_01v8", w=2, l=0.18, fingers=5)),
     "sweep_inverter_wide_n": InverterPair(Mos("nfet_01v8", w=4, l=0.5, fingers=10),
                                           Mos("pfet_01v8", w=1, l=0.15, fingers=2)),
-    "sweep_inverter_near": InverterPair(Mos("nfet_01v8", w=1, l=0.15, fingers=3),
+    "sweep_inverter_near": InverterPair(Mos("nfet_01v8", w=1, l=0.15, fingers=1),
                                         Mos("pfet_01v8", w=1, l=0.15, fingers=2)),
 }
 

@@ -26,7 +26,7 @@ The MOS cells in sign-off show only a few points inside the `Mos` and `Mirror` l
 | sweep_inverter_min | 0.42 × 1, 0.15 | 0.42 × 1, 0.15 | smallest pair |
 | sweep_inverter_odd | 1 × 3, 0.18, 2 dummies | 2 × 5, 0.18 | odd finger counts, a dummy beside a drain |
 | sweep_inverter_wide_n | 4 × 10, 0.5 | 1 × 2, 0.15 | nfet strip longer than the pfet's |
-| sweep_inverter_near | 1 × 3, 0.15 | 1 × 2, 0.15 | strips one pitch apart in length, so a drain via lands beyond a strap's end |
+| sweep_inverter_near | 1 × 1, 0.15 | 1 × 2, 0.15 | strips one pitch apart in length, so a drain via lands beyond a strap's end |
 
 ## Result
 
