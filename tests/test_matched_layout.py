@@ -143,3 +143,14 @@ def test_m1_size():
     assert (pair.n.l, pair.p.l) == (0.15, 0.15)
     # fingers of 4 um or less keep the gate resistance low
     assert max(pair.n.w, pair.p.w) <= 4
+
+
+@pytest.mark.parametrize("n_fingers, p_fingers", [(10, 2), (2, 10)])
+def test_drain_columns_follow_the_half_with_fewer_drains(n_fingers, p_fingers):
+    pair = InverterPair(Mos("nfet_01v8", w=1, l=0.15, fingers=n_fingers),
+                        Mos("pfet_01v8", w=1, l=0.15, fingers=p_fingers))
+    canvas = inverter.draw(pair, "probe")
+    fewer = min(plan.regions.count("OUT") for plan in (pair.plan("n"), pair.plan("p")))
+    assert fewer == 1
+    assert region(canvas, "met2").count() == fewer
+    assert region(canvas, "via").count() == 2 * fewer

@@ -68,4 +68,4 @@ The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model 
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
 | `doc/` | the design review table |
-| `studies/` | short studies run outside CI: `mos_sweep` (DRC and LVS at the edges of the Mos limits), `junctions` (the netlist's junction capacitance against Magic's extraction) and `review2` (device runs for the second design review) |
+| `studies/` | short studies run outside CI: `mos_sweep` (DRC and LVS at the edges of the Mos, Mirror and InverterPair limits), `junctions` (the netlist's junction capacitance against Magic's extraction) and `review2` (device runs for the second design review) |
