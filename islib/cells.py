@@ -21,30 +21,15 @@ CELLS = {
 }
 
 
+DRAW = {Mos: mos.draw, Mirror: mirror.draw, InverterPair: inverter.draw}
+
+
 def ports(name):
-    cell = CELLS[name]
-    if isinstance(cell, Mos):
-        return ["D", "G", "S", "B"]
-    if isinstance(cell, Mirror):
-        return cell.ports
-    return list(inverter.PORTS)
+    return CELLS[name].ports
 
 
 def draw_cell(name, cell):
-    if isinstance(cell, Mos):
-        return mos.draw(cell, name)
-    if isinstance(cell, Mirror):
-        return mirror.draw(cell, name)
-    return inverter.draw(cell, name)
-
-
-def netlist_of(name, cell):
-    if isinstance(cell, Mos):
-        return spice.mos_cell(name, cell)
-    if isinstance(cell, Mirror):
-        return spice.subcircuit(name, cell.ports, spice.instances(cell.plan()))
-    lines = spice.instances(cell.plan("n")) + spice.instances(cell.plan("p"))
-    return spice.subcircuit(name, inverter.PORTS, lines)
+    return DRAW[type(cell)](cell, name)
 
 
 def draw(name):
@@ -52,13 +37,12 @@ def draw(name):
 
 
 def netlist(name):
-    return netlist_of(name, CELLS[name])
+    return spice.netlist(name, CELLS[name])
 
 
 def abstract(name):
     cell = CELLS[name]
+    uses = {"VDD": "POWER", "VSS": "GROUND"}
     if isinstance(cell, Mos):
-        uses = {"B": "POWER" if cell.is_p else "GROUND"}
-    else:
-        uses = {"VDD": "POWER", "VSS": "GROUND"}
+        uses["B"] = "POWER" if cell.is_p else "GROUND"
     return lef.abstract(name, draw(name), uses=uses)

@@ -4,11 +4,9 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from islib.draw import Canvas, rule
-from islib.mos import STRAP_NM, Mos, Plan, draw_plan, region_nets, rows, strip
+from islib.draw import Canvas, floor_grid, rule
+from islib.mos import STRAP_NM, Mos, Plan, draw_plan, region_nets, strip, via_in_strap
 from islib.params import check_choice
-
-PORTS = ["IN", "OUT", "VDD", "VSS"]
 
 
 @dataclass(frozen=True)
@@ -23,6 +21,13 @@ class InverterPair:
                 raise ValueError(f"{field}: {value!r} is not a {want} Mos")
         if self.n.kit != self.p.kit:
             raise ValueError(f"p: kit {self.p.kit!r} differs from the nfet's {self.n.kit!r}")
+
+    @property
+    def ports(self):
+        return ["IN", "OUT", "VDD", "VSS"]
+
+    def plans(self):
+        return (self.plan("n"), self.plan("p"))
 
     def plan(self, half):
         """One half's strip: sources and dummies on its rail, drains on OUT, gates on IN."""
@@ -48,7 +53,6 @@ def draw(pair: InverterPair, name: str) -> Canvas:
     """
     plans = {half: pair.plan(half) for half in ("n", "p")}
     strips = {half: strip(plan.w, plan.l, len(plan.gates)) for half, plan in plans.items()}
-    heights = {half: rows(plans[half], strips[half]) for half in plans}
     halves, terminals = {}, {}
     for half, plan in plans.items():
         halves[half] = Canvas(f"{name}_{half}")
@@ -56,9 +60,9 @@ def draw(pair: InverterPair, name: str) -> Canvas:
 
     # centre the shorter strip under the longer one
     longest = max(item.length for item in strips.values())
-    shift = {half: (longest - item.length) // 2 // 5 * 5 for half, item in strips.items()}
-    gate_n = sum(heights["n"].gate) // 2
-    gate_p = sum(heights["p"].gate) // 2
+    shift = {half: floor_grid((longest - item.length) // 2) for half, item in strips.items()}
+    gate_n = terminals["n"]["IN"][1].center().y
+    gate_p = terminals["p"]["IN"][1].center().y
     moves = {"n": kdb.Trans(shift["n"], 0),
              "p": kdb.Trans(kdb.Trans.M0, kdb.Vector(shift["p"], gate_n + _gate_gap() + gate_p))}
 
@@ -83,17 +87,15 @@ def draw(pair: InverterPair, name: str) -> Canvas:
                      if plans[half].regions[index] == "OUT"] for half in plans}
     xs = min(drains.values(), key=len)
     straps = [placed[half]["OUT"][1] for half in plans]
-    reach = rule("via.1a") // 2 + rule("via.4a")
-    half_via, half_column = rule("via.1a") // 2, STRAP_NM // 2
+    half_column = STRAP_NM // 2
     columns = []
     for x in xs:
         column = kdb.Box(x - half_column, straps[0].bottom, x + half_column, straps[1].top)
         canvas.box("met2", column.left, column.bottom, column.right, column.top)
         columns.append(column)
         for strap in straps:
-            middle = strap.center().y
-            canvas.box("met1", min(x - reach, strap.left), strap.bottom, max(x + reach, strap.right), strap.top)
-            canvas.cuts("via", x - half_via, middle - half_via, x + half_via, middle + half_via)
+            canvas.box("met1", min(x, strap.left), strap.bottom, max(x, strap.right), strap.top)
+            via_in_strap(canvas, x, (strap.bottom, strap.top))
 
     canvas.port("IN", *placed["n"]["IN"])
     canvas.port("OUT", "met2", columns[len(columns) // 2])

@@ -52,6 +52,9 @@ class Mirror:
     def ports(self):
         return ["IN", "OUT", self.rail]
 
+    def plans(self):
+        return (self.plan(),)
+
     def plan(self):
         rail = self.rail
         regions, gates, labels = [rail], [], []

@@ -59,6 +59,13 @@ class Mos:
     def is_dummy(self, index):
         return index < self.dummies or index >= self.dummies + self.active
 
+    @property
+    def ports(self):
+        return ["D", "G", "S", "B"]
+
+    def plans(self):
+        return (self.plan(),)
+
     def plan(self):
         gates = ["B" if self.is_dummy(index) else "G" for index in range(self.gates)]
         labels = ["MD" if net == "B" else "M" for net in gates]
@@ -245,16 +252,16 @@ def _poly_bar(canvas, centres, bottom, top):
     return bar
 
 
-def _strap_reach():
+def strap_reach():
     """Half width of a strap's end beyond its outer column, enough for a via there."""
     return max(rule("ct.1") // 2 + rule("m1.4"), rule("via.1a") // 2 + rule("via.4a"))
 
 
-def _via_in_strap(canvas, x, strap):
+def via_in_strap(canvas, x, strap):
     """One via centred on column `x` in the middle of a strap row, on a met1 pad that encloses it."""
     half = rule("via.1a") // 2
     middle = (strap[0] + strap[1]) // 2
-    canvas.box("met1", x - _strap_reach(), strap[0], x + _strap_reach(), strap[1])
+    canvas.box("met1", x - strap_reach(), strap[0], x + strap_reach(), strap[1])
     canvas.cuts("via", x - half, middle - half, x + half, middle + half)
 
 
@@ -286,12 +293,12 @@ def _contact_columns(canvas, plan, strip, rows):
         top = rows.gate[1] if route == "gate" else rows.straps[number][1]
         canvas.box("met1", x - half_metal, rows.metal[0], x + half_metal, top)
         if route != "gate" and plan.straps[number][1] == "met2":
-            _via_in_strap(canvas, x, rows.straps[number])
+            via_in_strap(canvas, x, rows.straps[number])
 
 
 def _straps(canvas, plan, strip, rows):
     """Each strap across its net's columns; returns the strap boxes by net."""
-    half_metal = _strap_reach()
+    half_metal = strap_reach()
     boxes = {}
     for number, (net, metal) in enumerate(plan.straps):
         xs = [x for index, x in enumerate(strip.columns) if plan.route(index) == number]

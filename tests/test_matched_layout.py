@@ -8,18 +8,8 @@ from islib.inverter import InverterPair
 from islib.mirror import Mirror
 from islib.mos import Mos
 from islib.placement import check_pattern
-from islib.tech import LAYERS
 
-
-def region(canvas, name):
-    return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).merged()
-
-
-def gates(canvas, within=None):
-    found = region(canvas, "poly") & region(canvas, "diff")
-    if within is not None:
-        found &= within
-    return sorted((polygon.bbox() for polygon in found.each()), key=lambda box: (box.bottom, box.left))
+from geometry import gates, region
 
 
 def pin(canvas, name):

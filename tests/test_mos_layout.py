@@ -5,18 +5,10 @@ from islib import cells
 from islib.mos import Mos, draw, region_nets, strip
 from islib.tech import LAYERS
 
+from geometry import gates, region
+
 
 MOS_CELLS = sorted(name for name, cell in cells.CELLS.items() if isinstance(cell, Mos))
-
-
-def region(canvas, name):
-    return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name])))
-
-
-def gates(canvas):
-    """Gate areas (poly over diffusion), left to right."""
-    return sorted((poly.bbox() for poly in (region(canvas, "poly") & region(canvas, "diff")).merged().each()),
-                  key=lambda box: box.left)
 
 
 def labels(canvas):

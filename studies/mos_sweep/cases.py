@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-from islib.cells import draw_cell, netlist_of
+from islib.cells import draw_cell
+from islib.spice import netlist
 from islib.inverter import InverterPair
 from islib.mirror import Mirror
 from islib.mos import Mos
@@ -41,7 +42,7 @@ def main(folder):
     (root / "cells").mkdir(parents=True, exist_ok=True)
     for name, cell in CASES.items():
         draw_cell(name, cell).write(str(root / "gds" / f"{name}.gds"))
-        (root / "cells" / f"{name}.spice").write_text(netlist_of(name, cell))
+        (root / "cells" / f"{name}.spice").write_text(netlist(name, cell))
 
 
 if __name__ == "__main__":
