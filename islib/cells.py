@@ -1,7 +1,8 @@
 """The library's test cells, each a dataclass with its generator and writers."""
 
-from islib import inverter, lef, mirror, mos, spice
+from islib import inverter, lef, mim, mirror, mos, spice
 from islib.inverter import InverterPair
+from islib.mim import MimArray
 from islib.mirror import Mirror
 from islib.mos import Mos
 
@@ -18,10 +19,12 @@ CELLS = {
                                 Mos("pfet_01v8", w=3.75, l=0.15, fingers=48)),
     "mirror_n": Mirror("nfet_01v8", w=2, l=1, fingers=2, ratio=(1, 4), pattern="common_centroid"),
     "mirror_p": Mirror("pfet_01v8", w=2, l=1, fingers=2, ratio=(1, 2), pattern="interdigitated"),
+    "mim_array": MimArray(w=10, l=10, units=(2, 2)),
+    "mim_dcblock": MimArray(w=22.2, l=22.2, units=(60,), ring=False),
 }
 
 
-DRAW = {Mos: mos.draw, Mirror: mirror.draw, InverterPair: inverter.draw}
+DRAW = {Mos: mos.draw, Mirror: mirror.draw, InverterPair: inverter.draw, MimArray: mim.draw}
 
 
 def ports(name):

@@ -56,5 +56,9 @@ def subcircuit(name, ports, lines):
 
 
 def netlist(name, cell):
-    """The subcircuit of any cell dataclass: its ports, then every strip's fingers."""
-    return subcircuit(name, cell.ports, [line for plan in cell.plans() for line in instances(plan)])
+    """The subcircuit of any cell dataclass: its ports, then every strip's fingers or every passive unit."""
+    if hasattr(cell, "plans"):
+        lines = [line for plan in cell.plans() for line in instances(plan)]
+    else:
+        lines = cell.instances()
+    return subcircuit(name, cell.ports, lines)

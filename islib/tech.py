@@ -26,6 +26,18 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
+    "poly_res": (66, 13),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
 }
 
 # Rule values in um, under their names in the SkyWater SKY130 periphery rules.
@@ -68,6 +80,35 @@ RULES = {
     "m2.2": 0.14,         # met2 spacing
     "m2.4": 0.055,        # met2 enclosure of via
     "m2.5": 0.085,        # met2 enclosure of via, one direction
+    "via2.1a": 0.20,      # via2 size
+    "via2.2": 0.20,       # via2 spacing
+    "via2.4": 0.04,       # met2 enclosure of via2
+    "m3.1": 0.30,         # met3 width
+    "m3.2": 0.30,         # met3 spacing
+    "m3.4": 0.065,        # met3 enclosure of via2
+    "via3.1": 0.20,       # via3 size
+    "via3.2": 0.20,       # via3 spacing
+    "via3.4": 0.06,       # met3 enclosure of via3
+    "m4.3": 0.065,        # met4 enclosure of via3
+    "m4.5b": 0.40,        # met4 spacing to a plate over 3 um wide
+    "capm.1": 1.0,        # capm width
+    "capm.2a": 0.84,      # capm spacing
+    "capm.2b": 1.2,       # spacing of separate bottom plates
+    "capm.3": 0.14,       # met3 enclosure of capm
+    "capm.4": 0.14,       # capm enclosure of via3
+    "capm.5": 0.14,       # capm spacing to via3 outside it
+    "via2.5": 0.085,      # met2 enclosure of via2, one direction
+    "capm.8": 0.14,       # capm spacing to via2, as Magic checks it
+    "capm.11": 1.34,      # capm spacing to unrelated met3, as Magic checks it
+    # precision poly resistors
+    "licon.1b": 0.19,     # contact slot width in a precision resistor
+    "licon.1c": 2.0,      # contact slot length in a precision resistor
+    "licon.2c": 0.51,     # slot spacing, side by side
+    "poly.9": 0.48,       # precision resistor spacing to diff or tap
+    "rpm.1a": 1.27,       # rpm and urpm width
+    "rpm.3": 0.20,        # rpm enclosure of the resistor
+    "rpm.4": 0.11,        # psdm enclosure of the resistor
+    "rpm.5": 0.095,       # npc enclosure of the resistor
 }
 
 # Devices that the library draws, with the kit's model names
@@ -82,6 +123,21 @@ DEVICES = {
 # from its tap (LU.2, LU.3).
 MOS_W_RANGE = (RULES["difftap.2"], 10.0)
 MOS_L_RANGE = (0.15, 20.0)
+
+# Precision poly resistors, with the implant that sets each one's sheet resistance
+RESISTORS = {
+    "res_high_po": ("sky130_fd_pr__res_high_po", "rpm"),
+    "res_xhigh_po": ("sky130_fd_pr__res_xhigh_po", "urpm"),
+}
+
+# The kit's resistor widths in um, with the contact slots in each head (rpm.1g to rpm.1k)
+RES_WIDTHS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
+
+# Body length in um, the marker's. Magic reads the body as the marker less 0.08 um at
+# each end and wants it 0.35 um long at least (its P+ poly.1a), so 0.51 um, just above the
+# kit's own 0.5 um. We have run segments up to 50 um through sign-off, and a longer
+# resistor takes more segments.
+RES_L_RANGE = (0.51, 50.0)
 
 
 def pdk_root():

@@ -14,7 +14,7 @@ MOS_CELLS = sorted(name for name, cell in cells.CELLS.items() if isinstance(cell
 def labels(canvas):
     """Every port label with its metal and position."""
     found = {}
-    for metal in ("met1", "met2"):
+    for metal in (name[:-len("_label")] for name in LAYERS if name.endswith("_label")):
         layer = canvas.layout.layer(*LAYERS[f"{metal}_label"])
         for shape in canvas.cell.shapes(layer).each():
             found[shape.text_string] = (metal, shape.text_pos)

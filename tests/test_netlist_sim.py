@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -9,9 +6,7 @@ from islib import cells
 from islib.inverter import InverterPair
 from islib.mirror import Mirror
 from islib.mos import Mos
-
-# the kit set up as the sign-off sets it up
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+from spice_run import run, setting, values
 
 MOS_DECK = """netlist check of {name}
 .lib {lib} tt
@@ -66,32 +61,6 @@ print v(y)
 .endc
 .end
 """
-
-
-def run(tmp_path, deck):
-    path = tmp_path / "check.sp"
-    path.write_text(deck)
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(tmp_path)}
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                            env=environment)
-    assert result.returncode == 0, result.stderr
-    assert "Compatibility modes selected: hs a" in result.stdout, result.stdout
-    return result.stdout
-
-
-def values(output, names):
-    found = dict(re.findall(r"^(\S+\(\w+\)) = (\S+)", output, re.MULTILINE))
-    assert set(names) <= set(found), output
-    return {name: float(found[name]) for name in names}
-
-
-def setting(tmp_path, name):
-    netlist = tmp_path / f"{name}.spice"
-    netlist.write_text(cells.netlist(name))
-    lib = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    return {"name": name, "lib": lib, "netlist": netlist}
 
 
 def named(kind):

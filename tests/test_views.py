@@ -75,6 +75,8 @@ def test_perimeter_holds_the_gate_edges():
     """permod = 1: every perimeter is at least the gate width that the model takes off."""
     for name in cells.CELLS:
         for line in devices(cells.netlist(name)):
+            if "fet_" not in line[5]:
+                continue
             values = sizes(line)
             assert min(values["pd"], values["ps"]) > values["W"], (name, line[0])
 
