@@ -44,8 +44,8 @@ signoff: all
 
 # DRC and LVS of MOS arrays at the edges of their limits, outside CI
 sweep: venv
-	$(PY) studies/mos_sweep/cases.py build/sweep
-	signoff run studies/mos_sweep/mos_sweep.toml --only drc,lvs
+	$(PY) studies/sweep/cases.py build/sweep
+	signoff run studies/sweep/sweep.toml --only drc,lvs
 
 clean:
 	rm -rf build

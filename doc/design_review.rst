@@ -64,7 +64,7 @@ First review
      - The 60 pF DC block takes 32,000 µm², or 51,000 µm² with a dummy ring, which is more than the 0.04 mm² stretch row allows.
      - minor
      - A single capacitor gets no dummy ring. The core-area row is expected to stay unmet and is listed.
-     - Not written yet: the area figure of the sign-off run on the LNA layout.
+     - The cell ``mim_dcblock`` (60 units of 1.0 pF on one plate, no ring) takes 31,910 µm² in the sign-off run's figure ``mim_dcblock.area_um2``. The LNA no longer has a single DC block (row 13). Not written yet: the area figure of the sign-off run on the LNA layout.
    * - 11
      - Black's equation gives a derating of 3.08 from 90 °C to 125 °C, not 3.
      - minor
@@ -114,7 +114,7 @@ A second design review read the plan and the specification and found two more ca
      - ngspice ignored ``m=`` on the kit's res_high_po and cap_mim_m3_1 subcircuits, so a parallel pair simulated as one device.
      - wrong figure
      - Parallel resistors and capacitor units are repeated instances, on the kit's subcircuits as on ours.
-     - ``tests/test_views.py::test_no_multiplier_on_instances`` holds every netlist of ours free of ``m=``. Not written yet: a netlist test that holds each resistor and capacitor to its hand value, which comes with those cells.
+     - ``tests/test_views.py::test_no_multiplier_on_instances`` holds every netlist of ours free of ``m=``. ``tests/test_resistor.py::test_resistance_at_tt`` and ``tests/test_mim.py::test_capacitance_matches_the_hand_value`` hold each resistor and capacitor of the library cells to its hand value in ngspice, so a repeat that ngspice ignored would show as a factor of 2 or more.
    * - 18
      - With RFOUT at 0.72 V at ss_cold and M2 at a low current density, IIP3 fell to -11 to -13 dBm in the first study designs.
      - blocks iip3

@@ -1,10 +1,11 @@
 """The library's test cells, each a dataclass with its generator and writers."""
 
-from islib import inverter, lef, mim, mirror, mos, spice
+from islib import inverter, lef, mim, mirror, mos, resistor, spice
 from islib.inverter import InverterPair
 from islib.mim import MimArray
 from islib.mirror import Mirror
 from islib.mos import Mos
+from islib.resistor import ResistorArray
 
 CELLS = {
     "mos_n": Mos("nfet_01v8", w=2, l=0.15, fingers=8),
@@ -19,12 +20,15 @@ CELLS = {
                                 Mos("pfet_01v8", w=3.75, l=0.15, fingers=48)),
     "mirror_n": Mirror("nfet_01v8", w=2, l=1, fingers=2, ratio=(1, 4), pattern="common_centroid"),
     "mirror_p": Mirror("pfet_01v8", w=2, l=1, fingers=2, ratio=(1, 2), pattern="interdigitated"),
+    "res_ratio": ResistorArray("res_high_po", w=1.41, l=4, segments=(1, 2, 4)),
+    "res_bias": ResistorArray("res_xhigh_po", w=0.69, l=3.3, segments=(2,)),
     "mim_array": MimArray(w=10, l=10, units=(2, 2)),
     "mim_dcblock": MimArray(w=22.2, l=22.2, units=(60,), ring=False),
 }
 
 
-DRAW = {Mos: mos.draw, Mirror: mirror.draw, InverterPair: inverter.draw, MimArray: mim.draw}
+DRAW = {Mos: mos.draw, Mirror: mirror.draw, InverterPair: inverter.draw,
+        ResistorArray: resistor.draw, MimArray: mim.draw}
 
 
 def ports(name):

@@ -82,8 +82,8 @@ class MimArray:
         dummies = ("D",) * len(row)
         return (dummies, row, dummies)
 
-    def plates(self, label):
-        """(top, bottom) nets of a unit."""
+    def nets(self, label):
+        """(top, bottom) plate nets of a unit."""
         if label == "C":
             return "TOP", "BOT"
         if label == "D":
@@ -97,7 +97,7 @@ class MimArray:
             for label in row:
                 number = counts.get(label, 0)
                 counts[label] = number + 1
-                top, bottom = self.plates(label)
+                top, bottom = self.nets(label)
                 lines.append(f"X{label}{number} {top} {bottom} {MODEL} w={self.w:.6g} l={self.l:.6g}")
         return lines
 

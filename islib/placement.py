@@ -18,7 +18,7 @@ def _check_ratio(ratio):
             raise ValueError(f"ratio: {ratio!r} holds {count}, outside the limit 1 to {MAX_UNITS}")
 
 
-def _spread(slots, count):
+def spread(slots, count):
     """Indices of `count` of `slots` places, as evenly spread as whole places allow."""
     return [((2 * index + 1) * slots) // (2 * count) for index in range(count)]
 
@@ -58,7 +58,7 @@ def _common_centroid(a, b, rows):
         middle = cells[size // 2]
         grid[middle[0]][middle[1]] = "A" if a % 2 else "B"
     pairs_a = a // 2
-    chosen = set(_spread(len(half), pairs_a)) if pairs_a else set()
+    chosen = set(spread(len(half), pairs_a)) if pairs_a else set()
     for index, (row, column) in enumerate(half):
         label = "A" if index in chosen else "B"
         grid[row][column] = label

@@ -83,17 +83,13 @@ RULES = {
     "via2.1a": 0.20,      # via2 size
     "via2.2": 0.20,       # via2 spacing
     "via2.4": 0.04,       # met2 enclosure of via2
-    "m3.1": 0.30,         # met3 width
-    "m3.2": 0.30,         # met3 spacing
     "m3.4": 0.065,        # met3 enclosure of via2
     "via3.1": 0.20,       # via3 size
     "via3.2": 0.20,       # via3 spacing
     "via3.4": 0.06,       # met3 enclosure of via3
     "m4.3": 0.065,        # met4 enclosure of via3
     "m4.5b": 0.40,        # met4 spacing to a plate over 3 um wide
-    "capm.1": 1.0,        # capm width
     "capm.2a": 0.84,      # capm spacing
-    "capm.2b": 1.2,       # spacing of separate bottom plates
     "capm.3": 0.14,       # met3 enclosure of capm
     "capm.4": 0.14,       # capm enclosure of via3
     "capm.5": 0.14,       # capm spacing to via3 outside it

@@ -128,6 +128,15 @@ def test_top_contacts_lie_inside_the_capm(drawn):
     assert (outside & capm.sized(rule("capm.5") - 1)).is_empty()
 
 
+def test_bottom_contacts_sit_in_the_plate_margin():
+    canvas = cells.draw("mim_array")
+    vias = region(canvas, "via2")
+    assert vias.count() > 0
+    assert (vias & region(canvas, "capm").sized(rule("capm.8") - 1)).is_empty()
+    assert (vias - region(canvas, "met3").sized(-rule("m3.4"))).is_empty()
+    assert (vias - region(canvas, "met2").sized(-rule("via2.4"))).is_empty()
+
+
 def net_of_plates(canvas, metal, pin_name):
     metal_region = region(canvas, metal)
     pin_metal, box = canvas.pins[pin_name][0]
@@ -179,7 +188,7 @@ def test_matched_plates_are_apart_and_dummies_are_one_ring():
     # every plate of its own keeps capm.11 to any other capm
     for plate in plates.each():
         others = region(canvas, "capm").not_interacting(kdb.Region(plate))
-        assert others.separation_check(kdb.Region(plate), nm(1.34)).is_empty()
+        assert others.separation_check(kdb.Region(plate), rule("capm.11")).is_empty()
 
 
 # capacitance against the kit's figures per area and perimeter

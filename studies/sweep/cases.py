@@ -1,4 +1,4 @@
-"""Writes GDS and netlists of MOS arrays, mirrors and inverters at the edges of their limits into build/sweep."""
+"""Writes GDS and netlists of every cell kind at the edges of its limits into build/sweep."""
 
 import sys
 from pathlib import Path
@@ -6,8 +6,10 @@ from pathlib import Path
 from islib.cells import draw_cell
 from islib.spice import netlist
 from islib.inverter import InverterPair
+from islib.mim import MimArray
 from islib.mirror import Mirror
 from islib.mos import Mos
+from islib.resistor import ResistorArray
 
 CASES = {
     "sweep_n_min": Mos("nfet_01v8", w=0.42, l=0.15, fingers=1),
@@ -33,6 +35,18 @@ CASES = {
                                           Mos("pfet_01v8", w=1, l=0.15, fingers=2)),
     "sweep_inverter_near": InverterPair(Mos("nfet_01v8", w=1, l=0.15, fingers=1),
                                         Mos("pfet_01v8", w=1, l=0.15, fingers=2)),
+    "sweep_res_min": ResistorArray("res_high_po", w=0.35, l=0.51, segments=(1,), dummies=0),
+    "sweep_res_wide_long": ResistorArray("res_xhigh_po", w=5.73, l=50, segments=(2,)),
+    "sweep_res_four": ResistorArray("res_high_po", w=0.69, l=2, segments=(1, 2, 4, 8), dummies=4),
+    "sweep_res_four_x": ResistorArray("res_xhigh_po", w=2.85, l=0.51, segments=(16, 3, 2, 2), dummies=0),
+    "sweep_res_x035_long": ResistorArray("res_xhigh_po", w=0.35, l=50, segments=(3, 2), dummies=4),
+    "sweep_res_h573_short": ResistorArray("res_high_po", w=5.73, l=0.51, segments=(2, 2), dummies=0),
+    "sweep_mim_pair_min": MimArray(w=2, l=2, units=(2, 2)),
+    "sweep_mim_pair_max": MimArray(w=30, l=30, units=(4, 2)),
+    "sweep_mim_pair_bare": MimArray(w=5, l=7.5, units=(2, 6), ring=False),
+    "sweep_mim_single_min": MimArray(w=2, l=2, units=(1,), ring=False),
+    "sweep_mim_single_odd": MimArray(w=30, l=2.005, units=(7,), ring=False),
+    "sweep_mim_single_64": MimArray(w=4, l=4, units=(64,), ring=False),
 }
 
 

@@ -10,6 +10,8 @@ The current mirror is one such strip. Its input (A) and output (B) are built fro
 
 The inverter pair puts the nfet strip at the bottom and the pfet strip, mirrored, above it. The two gate straps meet face to face in the middle, where their poly bars and met1 are joined, and met2 columns join the two drain straps across them. VSS runs along the bottom and VDD along the top, each over its own tap.
 
+The poly-resistor array puts segments of one width and length side by side in one row, with dummy segments of the same size at both ends. Each segment is poly under the 66/13 marker, whose length is the `l` that Magic extracts, and each end holds a head of 0.19 × 2.0 µm contact slots (one slot at 0.35 and 0.69 µm wide, two at 1.41, four at 2.85 and eight at 5.73). The row is interdigitated and mirror-symmetric, so every resistor's centroid is the centre of the row. With the resistors numbered from 1, a 1:2:4 set becomes `D 3 2 3 1 3 2 3 D`. Only one resistor may have an odd count, and it takes the centre, so (1, 1) is refused with a pointer to (2, 2). Series links run on met1 tracks beyond the heads and alternate between the top and the bottom. li runs straight out of each head, and an mcon lands it on its track, so links that overlap take separate tracks. A p+ tap runs along each side of the row at 0.48 µm (poly.9), and met1 joins both taps and both heads of every dummy to VSS, which is also the body of every segment. The netlist names the kit's subcircuit for the width, such as `sky130_fd_pr__res_high_po_1p41`, because that is the one Magic extracts, and gives it `l` alone.
+
 A MiM capacitor is built from cap_mim_m3_1 units, each a capm plate over met3 whose top is contacted to met4 through via3 at a 1 µm pitch. A single capacitor puts all its units on one met3 plate under one met4 sheet, 0.84 µm apart (capm.2a), in the grid of rows and columns nearest to a square. A matched pair takes its row from `islib.placement` in common centroid, so 2:2 becomes `D B A A B D`, and a row of dummies above and below closes the ring. Each unit of a pair sits on a plate of its own, 2 µm from its neighbours, so that every plate stays 1.5 µm from any other capm (capm.11 as Magic checks it asks 1.34 µm). The channel above the row carries A's top plate on met4 and B's bottom plate on met2, and the channel below carries the other two. A bottom plate reaches its bus through a row of via2 in the plate's margin. The dummies' plates are joined into one met3 ring on VSS, and every dummy's top plate is tied down to it by via3 on its outer side, so each dummy is a shorted capacitor. The netlist puts the top plate first, which is the order that Magic extracts.
 
 The netlist lists every finger as its own kit device in drawing order, dummies included, with the diffusion area and perimeter that each finger shares. A perimeter runs round its whole region, gate edge included, because the kit's models set `permod = 1` and subtract the gate width themselves. The dummies' outer diffusion is on the body rather than on the finger's net because Magic gives a device whose source and drain are one net the whole net's diffusion on top of every other device's share, which would inflate that net's capacitance in the extracted netlist.
@@ -57,16 +59,21 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `mirror_n` | nfet_01v8 | 1:4 | common centroid | `D B B A B B D` | 2 fingers of 2 µm | 1 µm |
 | `mirror_p` | pfet_01v8 | 1:2 | interdigitated | `D B A B D` | 2 fingers of 2 µm | 1 µm |
 
+| Cell | Device | Segments | W | Segment length | Row | R at tt |
+|---|---|---|---|---|---|---|
+| `res_ratio` | res_high_po | 1, 2 and 4 | 1.41 µm | 4 µm | `D 3 2 3 1 3 2 3 D` | 1.20, 2.40 and 4.80 kΩ |
+| `res_bias` | res_xhigh_po | 2 | 0.69 µm | 3.3 µm | `D 1 1 D` | 20.8 kΩ |
+
 | Cell | Capacitors | Unit | Layout | C at tt |
 |---|---|---|---|---|
 | `mim_array` | a matched pair, 2 units each | 10 × 10 µm | `D B A A B D` in a ring of 14 dummies | 0.41 pF each |
 | `mim_dcblock` | one capacitor of 60 units | 22.2 × 22.2 µm | 6 rows of 10 on one plate | 60.0 pF |
 
-The MOS cells have ports D, G, S and B, the inverters IN, OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. `inverter_m1` is the size that the LNA's M1 starts from, with fingers under 4 µm to keep the gate resistance low. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+The MOS cells have ports D, G, S and B, the inverters IN, OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. `inverter_m1` is the size that the LNA's M1 starts from, with fingers under 4 µm to keep the gate resistance low. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
 
-The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2.
+The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2.
 
-The capacitance in the table is the kit's typical 2.0 fF/µm² and 0.19 fF/µm on each unit's plate, 25 nm smaller than drawn as the model takes it, and `tests/test_mim.py` holds the netlists to that hand value in an ngspice AC run. `mim_dcblock` takes 31,910 µm² in the sign-off run's area figure. It stays in the library as the test of a large single capacitor, although the LNA now couples each input path through a capacitor of its own.
+The resistance in the table comes from the ngspice run of `tests/test_resistor.py` at tt and 27 °C, which holds it within 15 % of the kit's figures by hand (230 Ω per µm plus 255 Ω for the heads of a 1.41 µm res_high_po segment, 2000 Ω per square plus 404 Ω for a 0.69 µm res_xhigh_po one). The capacitance in the table is the kit's typical 2.0 fF/µm² and 0.19 fF/µm on each unit's plate, 25 nm smaller than drawn as the model takes it, and `tests/test_mim.py` holds the netlists to that hand value in an ngspice AC run. `mim_dcblock` takes 31,910 µm² in the sign-off run's area figure. It stays in the library as the test of a large single capacitor, although the LNA now couples each input path through a capacitor of its own.
 
 ## Layout
 
@@ -77,4 +84,4 @@ The capacitance in the table is the kit's typical 2.0 fF/µm² and 0.19 fF/µm o
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
 | `doc/` | the design review table |
-| `studies/` | short studies run outside CI: `mos_sweep` (DRC and LVS at the edges of the Mos, Mirror and InverterPair limits), `junctions` (the netlist's junction capacitance against Magic's extraction) and `review2` (device runs for the second design review) |
+| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction) and `review2` (device runs for the second design review) |

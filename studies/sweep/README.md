@@ -1,6 +1,6 @@
-# MOS array sweep
+# Sweep of the cell limits
 
-The MOS cells in sign-off show only a few points inside the `Mos` and `Mirror` limits. This study draws nine more arrays, four mirrors and four inverter pairs at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
+The cells in sign-off show only a few points inside the limits of each dataclass. This study draws nine more MOS arrays, four mirrors, four inverter pairs, six resistor arrays and six MiM arrays at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
 
 | Cell | Device | W (µm) | L (µm) | Fingers | Multiplier | Dummies per end |
 |---|---|---|---|---|---|---|
@@ -28,10 +28,30 @@ The MOS cells in sign-off show only a few points inside the `Mos` and `Mirror` l
 | sweep_inverter_wide_n | 4 × 10, 0.5 | 1 × 2, 0.15 | nfet strip longer than the pfet's |
 | sweep_inverter_near | 1 × 1, 0.15 | 1 × 2, 0.15 | strips one pitch apart in length, so a drain via lands beyond a strap's end |
 
+| Resistor array | Device | W (µm) | Segment length (µm) | Segments | Dummies per end |
+|---|---|---|---|---|---|
+| sweep_res_min | res_high_po | 0.35 | 0.51 | 1 | 0 |
+| sweep_res_wide_long | res_xhigh_po | 5.73 | 50 | 2 | 1 |
+| sweep_res_four | res_high_po | 0.69 | 2 | 1, 2, 4, 8 | 4 |
+| sweep_res_four_x | res_xhigh_po | 2.85 | 0.51 | 16, 3, 2, 2 | 0 |
+| sweep_res_x035_long | res_xhigh_po | 0.35 | 50 | 3, 2 | 4 |
+| sweep_res_h573_short | res_high_po | 5.73 | 0.51 | 2, 2 | 0 |
+
+| MiM array | Unit (µm) | Units | Ring |
+|---|---|---|---|
+| sweep_mim_pair_min | 2 × 2 | 2:2 | yes |
+| sweep_mim_pair_max | 30 × 30 | 4:2 | yes |
+| sweep_mim_pair_bare | 5 × 7.5 | 2:6 | no |
+| sweep_mim_single_min | 2 × 2 | 1 | no |
+| sweep_mim_single_odd | 30 × 2.005 | 7 | no |
+| sweep_mim_single_64 | 4 × 4 | 64 | no |
+
 ## Result
 
-In the `make sweep` run on commit 7ca9053, all 17 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. The nine arrays had passed before, on the commit that put the dummies on the active strip. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
+In the `make sweep` run on the working tree of the commit that added the resistor arrays (on top of 0d8a928), all 29 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. The 17 MOS, mirror and inverter cells had passed before, on commit 7ca9053. The nine arrays had passed before, on the commit that put the dummies on the active strip. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
 
 Two earlier runs set the limits. A 30 µm pfet finger failed Magic's latch-up rule LU.3 (P-diff more than 15 µm from its N-tap), because the body tap runs along one side only, so the `Mos` dataclass stops at 10 µm per finger and wider devices take more fingers. A 0.36 µm nfet finger, where the kit's nfet model bins start, failed Magic's diff/tap.2 (transistor width under 0.42 µm), so the lower limit stays at 0.42 µm for both devices.
+
+A resistor segment of 0.5 µm failed Magic's check that the body, read as the marker less 0.08 µm at each end, is 0.35 µm long or more, so the `ResistorArray` limit starts at 0.51 µm.
 
 PEX, LEF and the specification were not run on these cells.
