@@ -181,18 +181,16 @@ def _bottom_contacts(canvas, capm, side, bus):
 
 def _draw_matched(mim, canvas):
     units = _capm_boxes(mim, GAP)
-    active_row = 1 if mim.ring else 0
     last_row = len(mim.grid) - 1
     last_column = len(mim.grid[0]) - 1
-    active = [capm for row, _, label, capm in units if label != "D"]
-    row_bottom, row_top = active[0].bottom, active[0].top
-    channels = {
-        "up": kdb.Box(active[0].left, row_top + (GAP - BUS) // 2, 0, row_top + (GAP + BUS) // 2),
-        "down": kdb.Box(active[0].left, row_bottom - (GAP + BUS) // 2, 0, row_bottom - (GAP - BUS) // 2),
-    }
+
+    # a bus in the middle of the channel on each side of the row, from its first unit to past the array
+    first = next(capm for _, _, label, capm in units if label != "D")
     end = max(capm.right for _, _, _, capm in units) + MARGIN + GAP // 2
-    for side, channel in channels.items():
-        channels[side] = kdb.Box(channel.left, channel.bottom, end, channel.top)
+    channels = {
+        "up": kdb.Box(first.left, first.top + (GAP - BUS) // 2, end, first.top + (GAP + BUS) // 2),
+        "down": kdb.Box(first.left, first.bottom - (GAP + BUS) // 2, end, first.bottom - (GAP - BUS) // 2),
+    }
 
     # A's top plate goes up and its bottom plate down, B's the other way round
     routes = {"A": ("up", "down"), "B": ("down", "up")}

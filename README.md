@@ -75,6 +75,14 @@ The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model 
 
 The resistance in the table comes from the ngspice run of `tests/test_resistor.py` at tt and 27 °C, which holds it within 15 % of the kit's figures by hand (230 Ω per µm plus 255 Ω for the heads of a 1.41 µm res_high_po segment, 2000 Ω per square plus 404 Ω for a 0.69 µm res_xhigh_po one). The capacitance in the table is the kit's typical 2.0 fF/µm² and 0.19 fF/µm on each unit's plate, 25 nm smaller than drawn as the model takes it, and `tests/test_mim.py` holds the netlists to that hand value in an ngspice AC run. `mim_dcblock` takes 31,910 µm² in the sign-off run's area figure. It stays in the library as the test of a large single capacitor, although the LNA now couples each input path through a capacitor of its own.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of the sign-off run applies it to a copy of the project, rebuilds the GDS there and expects the named check to fail.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `mim_spacing_cut` | draws the units of a single MiM capacitor 0.80 µm apart, 40 nm under capm.2a | drc, as capm.2a on `mim_dcblock` |
+
 ## Layout
 
 | Path | Contents |
