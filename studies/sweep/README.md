@@ -48,7 +48,7 @@ The cells in sign-off show only a few points inside the limits of each dataclass
 
 ## Result
 
-In the `make sweep` run on the working tree of the commit that added the resistor arrays (on top of 0d8a928), all 29 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. The 17 MOS, mirror and inverter cells had passed before, on commit 7ca9053. The nine arrays had passed before, on the commit that put the dummies on the active strip. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
+In the `make sweep` run on commit 73194ac, all 29 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. The 17 MOS, mirror and inverter cells had passed before, on commit 7ca9053. The nine arrays had passed before, on the commit that put the dummies on the active strip. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
 
 Two earlier runs set the limits. A 30 µm pfet finger failed Magic's latch-up rule LU.3 (P-diff more than 15 µm from its N-tap), because the body tap runs along one side only, so the `Mos` dataclass stops at 10 µm per finger and wider devices take more fingers. A 0.36 µm nfet finger, where the kit's nfet model bins start, failed Magic's diff/tap.2 (transistor width under 0.42 µm), so the lower limit stays at 0.42 µm for both devices.
 
