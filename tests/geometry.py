@@ -13,3 +13,4 @@ def gates(canvas, within=None):
     if within is not None:
         found &= within
     return sorted((polygon.bbox() for polygon in found.each()), key=lambda box: (box.bottom, box.left))
+

@@ -6,6 +6,8 @@ from islib.inverter import InverterPair
 from islib.mirror import Mirror
 from islib.mos import Mos
 
+from fields import assert_refused
+
 
 def mirror(**changes):
     fields = dict(device="nfet_01v8", w=2, l=1, fingers=2, ratio=(1, 4), pattern="interdigitated")
@@ -33,11 +35,7 @@ def mos(device, **changes):
     ("dummies", 5, "1 to 4"),
 ])
 def test_value_just_past_limit(field, value, limit):
-    with pytest.raises(ValueError) as error:
-        mirror(**{field: value})
-    message = str(error.value)
-    assert message.startswith(f"{field}: {value} ")
-    assert limit in message
+    assert_refused(mirror, field, value, limit)
 
 
 @pytest.mark.parametrize("ratio, count", [((0, 4), 0), ((4, 0), 0), ((1, 65), 65)])

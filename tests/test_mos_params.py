@@ -2,6 +2,8 @@ import pytest
 
 from islib.mos import Mos
 
+from fields import assert_refused
+
 
 def make(**changes):
     fields = dict(device="nfet_01v8", w=2, l=0.15, fingers=8)
@@ -22,12 +24,7 @@ def make(**changes):
     ("dummies", 5, "1 to 4"),
 ])
 def test_value_just_past_limit(field, value, limit):
-    with pytest.raises(ValueError) as error:
-        make(**{field: value})
-    message = str(error.value)
-    assert message.startswith(f"{field}:")
-    assert str(value) in message
-    assert limit in message
+    assert_refused(make, field, value, limit)
 
 
 @pytest.mark.parametrize("field, value", [

@@ -7,6 +7,7 @@ import pytest
 from islib import cells, resistor, tech
 from islib.resistor import ResistorArray, arrange, check_order
 
+from fields import assert_refused
 from geometry import region
 from spice_run import run, setting
 
@@ -39,12 +40,7 @@ def make(**changes):
     ("dummies", 5, "0 to 4"),
 ])
 def test_value_just_past_limit(field, value, limit):
-    with pytest.raises(ValueError) as error:
-        make(**{field: value})
-    message = str(error.value)
-    assert message.startswith(f"{field}:")
-    assert str(value) in message
-    assert limit in message
+    assert_refused(make, field, value, limit)
 
 
 @pytest.mark.parametrize("field, value", [
