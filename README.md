@@ -75,6 +75,8 @@ The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model 
 
 The resistance in the table comes from the ngspice run of `tests/test_resistor.py` at tt and 27 °C, which holds it within 15 % of the kit's figures by hand (230 Ω per µm plus 255 Ω for the heads of a 1.41 µm res_high_po segment, 2000 Ω per square plus 404 Ω for a 0.69 µm res_xhigh_po one). The capacitance in the table is the kit's typical 2.0 fF/µm² and 0.19 fF/µm on each unit's plate, 25 nm smaller than drawn as the model takes it, and `tests/test_mim.py` holds the netlists to that hand value in an ngspice AC run. `mim_dcblock` takes 31,910 µm² in the sign-off run's area figure. It stays in the library as the test of a large single capacitor, although the LNA now couples each input path through a capacitor of its own.
 
+The extraction in the sign-off run on commit 0733887 adds 2.67 pF of wiring between TOP and BOT of `mim_dcblock`, which is 4.5 % of its 60 pF. Magic counts the met4 sheet's overlap with met3 through the capm (0.084 fF/µm² over 31,500 µm²), although the capm shields it in silicon, so every extracted MiM capacitor reads 4 to 5 % high, and the LNA's capacitors must be sized with that in mind. A met4 comb over the via3 columns in place of the full cover raised the figure to 3.22 pF in a trial extraction, because Magic also counts the fringe of every strip's edge, so the top plate stays fully covered. In the same sign-off extraction the wiring adds 20.4 fF across A and 20.3 fF across B of `mim_array`, and the top plates see 10.2 and 11.0 fF to the dummies' VSS, because B's units sit beside the end dummies.
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of the sign-off run applies it to a copy of the project, rebuilds the GDS there and expects the named check to fail.
