@@ -73,10 +73,10 @@ def test_junctions_by_hand(fingers):
 
 def test_perimeter_holds_the_gate_edges():
     """permod = 1: every perimeter is at least the gate width that the model takes off."""
-    for name in cells.CELLS:
+    for name, cell in cells.CELLS.items():
+        if not hasattr(cell, "plans"):
+            continue
         for line in devices(cells.netlist(name)):
-            if "fet_" not in line[5]:
-                continue
             values = sizes(line)
             assert min(values["pd"], values["ps"]) > values["W"], (name, line[0])
 
