@@ -23,16 +23,34 @@ def spread(slots, count):
     return [((2 * index + 1) * slots) // (2 * count) for index in range(count)]
 
 
+def mirrorable(a, b):
+    """True where an interdigitated row of a and b units can be mirror-symmetric.
+
+    The majority then splits into palindromic runs, which needs unequal counts, not both odd.
+    """
+    return a != b and not (a % 2 and b % 2)
+
+
 def _interdigitated(a, b):
     minority, majority = ("A", "B") if a <= b else ("B", "A")
     few, many = min(a, b), max(a, b)
 
-    # the majority in few + 1 runs that differ by at most one, longer runs in the middle
+    # The majority in few + 1 runs that differ by at most one. Where the counts allow,
+    # the longer runs go out in mirrored pairs from the centre, so that both centroids
+    # sit on the centre of the row. Otherwise they go nearest the centre first.
     gaps = few + 1
     runs = [many // gaps] * gaps
-    order = sorted(range(gaps), key=lambda gap: (abs(2 * gap - few), gap))
-    for gap in order[:many % gaps]:
-        runs[gap] += 1
+    extra = many % gaps
+    if mirrorable(a, b):
+        if extra % 2:
+            runs[gaps // 2] += 1
+        for gap in range(gaps // 2 - 1, gaps // 2 - 1 - extra // 2, -1):
+            runs[gap] += 1
+            runs[gaps - 1 - gap] += 1
+    else:
+        order = sorted(range(gaps), key=lambda gap: (abs(2 * gap - few), gap))
+        for gap in order[:extra]:
+            runs[gap] += 1
 
     row = [majority] * runs[0]
     for run in runs[1:]:
@@ -108,7 +126,8 @@ def check_pattern(rows, pattern, dummies, ratio=None):
 
     Every row carries `dummies` D at each end and none inside. Common centroid needs equal
     centroids of A and B in x and in y. Interdigitated is one row in which no unit of the
-    smaller device touches another and the larger device's runs differ by at most one.
+    smaller device touches another and the larger device's runs differ by at most one,
+    with equal centroids wherever the counts allow a mirror-symmetric row.
     """
     check_choice("pattern", pattern, PATTERNS)
     check_int("dummies", dummies, 1, 4)
@@ -152,4 +171,8 @@ def check_pattern(rows, pattern, dummies, ratio=None):
     if max(majority) - min(majority) > 1:
         raise ValueError(f"rows: {' '.join(rows[0])} has runs of {len(majority)} lengths "
                          f"{min(majority)} to {max(majority)}, more than one apart")
+    centre_a, centre_b = _centroid(rows, "A")[0], _centroid(rows, "B")[0]
+    if mirrorable(*counts) and centre_a != centre_b:
+        raise ValueError(f"rows: {' '.join(rows[0])} puts the centroid of A at {float(centre_a)} and of B "
+                         f"at {float(centre_b)}, although {counts[0]}:{counts[1]} has a mirror-symmetric row")
     return counts

@@ -3,7 +3,7 @@ from itertools import combinations
 
 import pytest
 
-from islib.placement import MAX_UNITS, PATTERNS, check_pattern, place
+from islib.placement import MAX_UNITS, PATTERNS, check_pattern, mirrorable, place
 
 
 def rows_of(*lines):
@@ -60,9 +60,9 @@ def test_pattern_places(ratio, pattern, rows):
     assert len(placed) == rows
     assert counts(placed) == ratio
     assert check_pattern(placed, pattern, 1, ratio) == ratio
-    if pattern == "common_centroid":
+    if pattern == "common_centroid" or mirrorable(*ratio):
         assert centroid(placed, "A") == centroid(placed, "B")
-    else:
+    if pattern == "interdigitated":
         assert alternates(placed[0])
 
 
@@ -110,7 +110,7 @@ def test_largest_counts_place(ratio, pattern, rows):
 
 # both orders of an unequal ratio
 
-@pytest.mark.parametrize("ratio", [(1, 4), (3, 5)])
+@pytest.mark.parametrize("ratio", [(1, 4), (3, 5), (2, 5), (2, 8), (4, 7)])
 def test_interdigitated_orders_are_label_swapped(ratio):
     forward = place(ratio, "interdigitated")
     backward = place(ratio[::-1], "interdigitated")
@@ -118,6 +118,21 @@ def test_interdigitated_orders_are_label_swapped(ratio):
     assert counts(backward) == ratio[::-1]
     assert alternates(forward[0]) and alternates(backward[0])
     assert backward == swapped(forward)
+
+
+@pytest.mark.parametrize("ratio, row", [
+    ((2, 5), "D B B A B A B B D"),
+    ((5, 2), "D A A B A B A A D"),
+    ((2, 8), "D B B B A B B A B B B D"),
+    ((8, 2), "D A A A B A A B A A A D"),
+    ((4, 7), "D B A B B A B A B B A B D"),
+    ((7, 4), "D A B A A B A B A A B A D"),
+])
+def test_interdigitated_rows_that_can_be_symmetric_are(ratio, row):
+    placed = place(ratio, "interdigitated")
+    assert placed == rows_of(row)
+    assert placed[0] == placed[0][::-1]
+    assert centroid(placed, "A") == centroid(placed, "B")
 
 
 # The common centroid construction spreads the pairs of A, not of the smaller device, so
@@ -155,6 +170,37 @@ def test_centroid_off_by_one_unit_is_refused(rows):
 def test_interdigitated_rule_is_held(row, reason):
     with pytest.raises(ValueError, match=f"^rows: .*{reason}"):
         check_pattern(rows_of(row), "interdigitated", 1)
+
+
+# Each row below keeps the run rule, but its centroids sit one place or less apart
+# although its counts have a mirror-symmetric row.
+@pytest.mark.parametrize("row", [
+    "D B B A B B A B D",
+    "D B A B B A B B D",
+    "D B B A B A B D",
+    "D B B B A B B A B B D",
+    "D B A B B A B A B B A B B D",
+])
+def test_interdigitated_asymmetric_row_is_refused(row):
+    with pytest.raises(ValueError, match="^rows: .*has a mirror-symmetric row"):
+        check_pattern(rows_of(row), "interdigitated", 1)
+
+
+# Odd against odd and equal counts have no mirror-symmetric row, so an offset is accepted.
+@pytest.mark.parametrize("row", ["D B A B B A B A B D", "D B A B A D", "D A B A B D", "D B A D"])
+def test_interdigitated_without_symmetric_row_is_accepted(row):
+    rows = rows_of(row)
+    assert not mirrorable(*counts(rows))
+    assert centroid(rows, "A") != centroid(rows, "B")
+    check_pattern(rows, "interdigitated", 1)
+
+
+@pytest.mark.parametrize("ratio, expected", [
+    ((2, 5), True), ((5, 2), True), ((1, 2), True), ((3, 4), True), ((4, 3), True),
+    ((3, 5), False), ((5, 3), False), ((2, 2), False), ((1, 1), False), ((5, 5), False),
+])
+def test_mirrorable_counts(ratio, expected):
+    assert mirrorable(*ratio) is expected
 
 
 @pytest.mark.parametrize("count", [1, 2, 3])
@@ -236,7 +282,7 @@ def test_sweep(ratio, pattern):
     placed = place(ratio, pattern)
     assert check_pattern(placed, pattern, 1, ratio) == ratio
     assert counts(placed) == ratio
-    if pattern == "common_centroid":
+    if pattern == "common_centroid" or mirrorable(*ratio):
         assert centroid(placed, "A") == centroid(placed, "B")
-    else:
+    if pattern == "interdigitated":
         assert alternates(placed[0])
