@@ -123,16 +123,65 @@ def test_inverter_halves(name):
     assert met2.count() >= 1
     assert all(via_count == 2 for via_count in
                (region(canvas, "via").interacting(kdb.Region(column.bbox())).count() for column in met2.each()))
-    assert pin(canvas, "IN").count() == 1
+    for net in set(pair.inputs.values()):
+        assert pin(canvas, net).count() == 1
 
 
 def test_m1_size():
     pair = cells.CELLS["inverter_m1"]
-    assert pair.n.active * pair.n.w == pytest.approx(90)
-    assert pair.p.active * pair.p.w == pytest.approx(180)
+    assert pair.n.active * pair.n.w == pytest.approx(164)
+    assert pair.p.active * pair.p.w == pytest.approx(76)
     assert (pair.n.l, pair.p.l) == (0.15, 0.15)
+    assert pair.gates == "split"
     # fingers of 4 um or less keep the gate resistance low
     assert max(pair.n.w, pair.p.w) <= 4
+
+
+def gates_reached(canvas, net):
+    """Gate areas that the met1 under pin `net` reaches through mcon, li, licon and poly."""
+    metal = pin(canvas, net)
+    li = region(canvas, "li").interacting(region(canvas, "mcon") & metal)
+    poly = region(canvas, "poly").interacting(region(canvas, "licon") & li)
+    return gates(canvas, within=poly)
+
+
+SPLIT = {
+    "inverter_m1": cells.CELLS["inverter_m1"],
+    "probe_short_p": InverterPair(Mos("nfet_01v8", w=1, l=0.15, fingers=6),
+                                  Mos("pfet_01v8", w=2, l=0.15, fingers=2, dummies=2), gates="split"),
+    "probe_short_n": InverterPair(Mos("nfet_01v8", w=0.42, l=0.5, fingers=1),
+                                  Mos("pfet_01v8", w=1, l=0.15, fingers=5), gates="split"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(SPLIT))
+def test_split_gates_reach_their_own_half(name):
+    """INN reaches every active nfet gate and no pfet gate, INP the reverse, and OUT is one net."""
+    pair = SPLIT[name]
+    canvas = inverter.draw(pair, name)
+    well = region(canvas, "nwell")
+    n_gates = gates_reached(canvas, "INN")
+    p_gates = gates_reached(canvas, "INP")
+    assert len(n_gates) == pair.n.active and len(p_gates) == pair.p.active
+    assert all((kdb.Region(box) & well).is_empty() for box in n_gates)
+    assert all(not (kdb.Region(box) & well).is_empty() for box in p_gates)
+    assert (pin(canvas, "INN") & pin(canvas, "INP")).is_empty()
+    assert not pin(canvas, "INN").interacting(pin(canvas, "INP")).count()
+
+    # one OUT: every met2 column lands on both drain straps
+    met2 = region(canvas, "met2")
+    straps = region(canvas, "met1").interacting(region(canvas, "via") & met2)
+    assert straps.count() == 2
+    assert all(straps.interacting(kdb.Region(column.bbox())).count() == 2 for column in met2.each())
+    assert not met2.interacting(pin(canvas, "OUT")).is_empty()
+    assert set(canvas.pins) == {"INN", "INP", "OUT", "VDD", "VSS"}
+
+
+def test_joined_gates_reach_both_halves():
+    pair = cells.CELLS["inverter"]
+    canvas = inverter.draw(pair, "inverter")
+    assert len(gates_reached(canvas, "IN")) == pair.n.active + pair.p.active
+    assert set(canvas.pins) == {"IN", "OUT", "VDD", "VSS"}
 
 
 @pytest.mark.parametrize("n_fingers, p_fingers", [(10, 2), (2, 10)])

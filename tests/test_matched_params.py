@@ -140,6 +140,25 @@ def test_plan_p_by_hand(pair):
     assert (plan.body, plan.source) == ("VDD", "VDD")
 
 
+def test_split_plans_by_hand():
+    pair = InverterPair(mos("nfet_01v8", fingers=2), mos("pfet_01v8", w=2, fingers=3), gates="split")
+    assert pair.ports == ["INN", "INP", "OUT", "VDD", "VSS"]
+    assert pair.plan("n").gates == ("VSS", "INN", "INN", "VSS")
+    assert pair.plan("p").gates == ("VDD", "INP", "INP", "INP", "VDD")
+    assert pair.plan("p").regions == ("VDD", "VDD", "OUT", "VDD", "OUT", "VDD")
+
+
+def test_joined_is_the_default(pair):
+    assert pair.gates == "joined"
+    assert pair.ports == ["IN", "OUT", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("value", ["both", "Split", "", None, 2, True])
+def test_gates_choice_refused(value):
+    with pytest.raises(ValueError, match=f"^gates: {value!r} is not one of joined, split"):
+        InverterPair(mos("nfet_01v8"), mos("pfet_01v8"), gates=value)
+
+
 @pytest.mark.parametrize("half, rail", [("n", "VSS"), ("p", "VDD")])
 @pytest.mark.parametrize("shape", [
     dict(fingers=1), dict(fingers=4, dummies=2), dict(fingers=3, multiplier=2),

@@ -6,9 +6,9 @@ The first cells are MOS finger arrays. The fingers share one diffusion strip at 
 
 A strip can carry more than one device. Regions on the source net run down on met1 to the source strap, or straight to the body rail where source and body are one net, and drains run up on met1 to their strap. A second drain net is strapped on met2, which the other net's met1 columns pass under. A drain on the gate net (a diode) runs up into the gate strap itself.
 
-The current mirror is one such strip. Its input (A) and output (B) are built from one unit of an even number of fingers, so each unit starts and ends on the source and its drain regions are its own. The units follow a row from `islib.placement`, such as `D B B A B B D` for 1:4 common centroid, where D is a dummy. Sources, body and dummies sit on one rail (VSS for an nfet mirror, VDD for a pfet one), the input is diode-connected, and the output is strapped on met2. The same row feeds the netlist and the layout, and `check_pattern` holds it to its rule: equal centroids in x and y for common centroid, and for interdigitated no two units of the smaller device side by side with the larger device's runs at most one apart. A ratio that a pattern cannot hold exactly is refused rather than rounded, so 1:1 common centroid is refused with a pointer to 2:2.
+The current mirror is one such strip. Its input (A) and output (B) are built from one unit of an even number of fingers, so each unit starts and ends on the source and its drain regions are its own. The units follow a row from `islib.placement`, such as `D B B A B B D` for 1:4 common centroid, where D is a dummy. Sources, body and dummies sit on one rail (VSS for an nfet mirror, VDD for a pfet one), the input is diode-connected, and the output is strapped on met2. The same row feeds the netlist and the layout, and `check_pattern` holds it to its rule: equal centroids in x and y for common centroid, and for interdigitated no two units of the smaller device side by side with the larger device's runs at most one apart. An interdigitated row is also mirror-symmetric wherever the counts allow one, which is whenever they differ and are not both odd. The longer runs of the larger device are then handed out in mirrored pairs from the centre, so 2:5 becomes `D B B A B A B B D` with both centroids on the centre, and the check refuses a row whose centroids differ where a symmetric row exists. Equal counts and odd against odd have no such row. 3:5 becomes `D B A B B A B A B D`, whose centroids sit 0.27 of a unit apart, and 2:2 interdigitated alternates as `D B A B A D`. Use common centroid where that offset matters. A ratio that a pattern cannot hold exactly is refused rather than rounded, so 1:1 common centroid is refused with a pointer to 2:2.
 
-The inverter pair puts the nfet strip at the bottom and the pfet strip, mirrored, above it. The two gate straps meet face to face in the middle, where their poly bars and met1 are joined, and met2 columns join the two drain straps across them. VSS runs along the bottom and VDD along the top, each over its own tap.
+The inverter pair puts the nfet strip at the bottom and the pfet strip, mirrored, above it. The two gate straps meet face to face in the middle, and met2 columns join the two drain straps across them. VSS runs along the bottom and VDD along the top, each over its own tap. With joined gates (`gates="joined"`, the default) the two poly bars and straps are one shape and the input is IN. With split gates each half keeps its own input, INN for the nfet and INP for the pfet, and the straps sit 0.64 µm apart centre to centre, which is what the npc round the two poly bars needs (npc.2). The LNA's M1 uses split gates because each gate is AC-coupled and biased on its own.
 
 The poly-resistor array puts segments of one width and length side by side in one row, with dummy segments of the same size at both ends. Each segment is poly under the 66/13 marker, whose length is the `l` that Magic extracts, and each end holds a head of 0.19 × 2.0 µm contact slots (one slot at 0.35 and 0.69 µm wide, two at 1.41, four at 2.85 and eight at 5.73). The row is interdigitated and mirror-symmetric, so every resistor's centroid is the centre of the row. With the resistors numbered from 1, a 1:2:4 set becomes `D 3 2 3 1 3 2 3 D`. Only one resistor may have an odd count, and it takes the centre, so (1, 1) is refused with a pointer to (2, 2). Series links run on met1 tracks beyond the heads and alternate between the top and the bottom. li runs straight out of each head, and an mcon lands it on its track, so links that overlap take separate tracks. A p+ tap runs along each side of the row at 0.48 µm (poly.9), and met1 joins both taps and both heads of every dummy to VSS, which is also the body of every segment. The netlist names the kit's subcircuit for the width, such as `sky130_fd_pr__res_high_po_1p41`, because that is the one Magic extracts, and gives it `l` alone.
 
@@ -49,10 +49,10 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `mos_n_m2` | nfet_01v8 | 3 | 2 | 2 µm | 0.15 µm | 1 |
 | `mos_p_f3` | pfet_01v8 | 3 | 1 | 1 µm | 0.15 µm | 2 |
 
-| Cell | nfet | pfet | L |
-|---|---|---|---|
-| `inverter` | 2 fingers of 1 µm | 2 fingers of 2 µm | 0.15 µm |
-| `inverter_m1` | 24 fingers of 3.75 µm (90 µm) | 48 fingers of 3.75 µm (180 µm) | 0.15 µm |
+| Cell | nfet | pfet | L | Gates |
+|---|---|---|---|---|
+| `inverter` | 2 fingers of 1 µm | 2 fingers of 2 µm | 0.15 µm | joined |
+| `inverter_m1` | 41 fingers of 4 µm (164 µm) | 19 fingers of 4 µm (76 µm) | 0.15 µm | split |
 
 | Cell | Device | Ratio | Pattern | Row | Unit | L |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `mim_array` | a matched pair, 2 units each | 10 × 10 µm | `D B A A B D` in a ring of 14 dummies | 0.41 pF each |
 | `mim_dcblock` | one capacitor of 60 units | 22.2 × 22.2 µm | 6 rows of 10 on one plate | 60.0 pF |
 
-The MOS cells have ports D, G, S and B, the inverters IN, OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. `inverter_m1` is the size that the LNA's M1 starts from, with fingers under 4 µm to keep the gate resistance low. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
 
 The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2.
 

@@ -1,6 +1,6 @@
 # Sweep of the cell limits
 
-The cells in sign-off show only a few points inside the limits of each dataclass. This study draws nine more MOS arrays, four mirrors, four inverter pairs, six resistor arrays and six MiM arrays at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
+The cells in sign-off show only a few points inside the limits of each dataclass. This study draws nine more MOS arrays, six mirrors, six inverter pairs, six resistor arrays and six MiM arrays at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
 
 | Cell | Device | W (µm) | L (µm) | Fingers | Multiplier | Dummies per end |
 |---|---|---|---|---|---|---|
@@ -20,6 +20,8 @@ The cells in sign-off show only a few points inside the limits of each dataclass
 | sweep_mirror_p_3_5 | pfet_01v8 | 1.005 | 0.5 | 4 | 3:5 | interdigitated | 2 |
 | sweep_mirror_n_long | nfet_01v8 | 10 | 20 | 2 | 2:2 | common centroid | 1 |
 | sweep_mirror_p_4_1 | pfet_01v8 | 0.42 | 0.155 | 6 | 4:1 | common centroid | 4 |
+| sweep_mirror_n_2_5 | nfet_01v8 | 1 | 0.5 | 2 | 2:5 | interdigitated, symmetric | 1 |
+| sweep_mirror_p_7_4 | pfet_01v8 | 0.42 | 0.15 | 4 | 7:4 | interdigitated, symmetric | 3 |
 
 | Inverter | nfet W × fingers, L (µm) | pfet W × fingers, L (µm) | Why |
 |---|---|---|---|
@@ -27,6 +29,8 @@ The cells in sign-off show only a few points inside the limits of each dataclass
 | sweep_inverter_odd | 1 × 3, 0.18, 2 dummies | 2 × 5, 0.18 | odd finger counts, a dummy beside a drain |
 | sweep_inverter_wide_n | 4 × 10, 0.5 | 1 × 2, 0.15 | nfet strip longer than the pfet's |
 | sweep_inverter_near | 1 × 1, 0.15 | 1 × 2, 0.15 | strips one pitch apart in length, so a drain via lands beyond a strap's end |
+| sweep_inverter_split_min | 0.42 × 1, 0.15 | 0.42 × 1, 0.15 | smallest pair with split gates |
+| sweep_inverter_split_wide_p | 1 × 2, 0.15 | 4 × 9, 0.3, 2 dummies | split gates, pfet strip longer than the nfet's |
 
 | Resistor array | Device | W (µm) | Segment length (µm) | Segments | Dummies per end |
 |---|---|---|---|---|---|
