@@ -195,12 +195,14 @@ def rows(plan: Plan, strip: Strip) -> Rows:
     licon, mcon = rule("licon.1"), rule("ct.1")
     strap, space = STRAP_NM, rule("m1.2")
 
-    # one column's cuts; every column has the same
-    licons = cut_positions(rule("licon.5c"), strip.width - rule("licon.5c"), licon, rule("licon.2"))
+    # One column's cuts; every column has the same. Across the strip the diffusion meets
+    # licon.5c beside every column, so along it licon.5a is enough. The mcons use the whole
+    # li, which reaches li.5 past the licons at both ends.
+    licons = cut_positions(rule("licon.5a"), strip.width - rule("licon.5a"), licon, rule("licon.2"))
     if not licons:
         raise ValueError(f"w: {plan.w} um holds no contact")
     contacts = (licons[0], licons[-1] + licon)
-    mcons = cut_positions(*contacts, mcon, rule("ct.2"))
+    mcons = cut_positions(contacts[0] - rule("li.5"), contacts[1] + rule("li.5"), mcon, rule("ct.2"))
     metal = (mcons[0] - rule("m1.5"), mcons[-1] + mcon + rule("m1.5"))
 
     # straps above the strip, then the gate; the source strap below it
@@ -217,7 +219,8 @@ def rows(plan: Plan, strip: Strip) -> Rows:
     # Dummy gates are contacted under the strip. On a pfet the contact also keeps
     # licon.9 from the diffusion's psdm, whose edge lies implant_gap below the strip.
     implant_gap = max(rule("n/psd.5a"), rule("n/psd.7"))
-    clearance = max(rule("licon.14"), rule("npc.4") + rule("licon.15"))
+    clearance = max(rule("licon.14"), rule("npc.4") + rule("licon.15"),
+                    rule("li.3") + rule("li.5") - contacts[0])
     if plan.is_p:
         clearance = max(clearance, implant_gap + rule("licon.9"))
     dummy_contact = (-clearance - licon, -clearance)
@@ -281,7 +284,7 @@ def _contact_columns(canvas, plan, strip, rows):
         canvas.box("li", x - half, li_bottom, x + half, rows.contacts[1] + rule("li.5"))
         if route == "tap":
             continue
-        canvas.cuts("mcon", x - half, rows.contacts[0], x + half, rows.contacts[1])
+        canvas.cuts("mcon", x - half, rows.contacts[0] - rule("li.5"), x + half, rows.contacts[1] + rule("li.5"))
         if route == "source":
             bottom = rows.source[0] if rows.source else rows.body[0]
             canvas.box("met1", x - half_metal, bottom, x + half_metal, rows.metal[1])

@@ -40,9 +40,12 @@ LAYERS = {
     "urpm": (79, 20),
 }
 
-# Rule values in um, under their names in the SkyWater SKY130 periphery rules.
-# The kit's KLayout deck (sky130A_mr.drc) checks licon.13 as its licon.4 and
-# n/psd.1 as its nsdm.2 and psdm.2.
+# Rule values in um, under their names in the SkyWater SKY130 periphery rules (section
+# Periphery rules). tests/test_rules.py holds each to the kit's KLayout deck
+# (sky130A_mr.drc) or, where that deck leaves a rule out, to Magic's (sky130A.tech,
+# section drc). The KLayout deck checks licon.1 as its licon.3, licon.13 as its licon.4
+# and n/psd.1 as its nsdm.2 and psdm.2. A rule that neither deck states is marked
+# "periphery rules only", and a value stricter than a deck's says why.
 RULES = {
     "difftap.2": 0.42,    # channel width
     "difftap.3": 0.27,    # diff and tap spacing
@@ -50,22 +53,24 @@ RULES = {
     "difftap.10": 0.18,   # nwell enclosure of ntap
     "poly.2": 0.21,       # poly spacing
     "poly.8": 0.13,       # gate endcap
-    "npc.4": 0.09,        # npc spacing to gate
+    "npc.4": 0.09,        # npc spacing to gate, periphery rules only
+    "npc.2": 0.27,        # npc spacing
     "n/psd.1": 0.38,      # implant width
-    "n/psd.5a": 0.125,    # implant enclosure of diff
-    "n/psd.5b": 0.125,    # implant enclosure of tap
-    "n/psd.7": 0.13,      # implant spacing to diff or tap of the other type
+    "n/psd.5a": 0.125,    # implant enclosure of diff, periphery rules only
+    "n/psd.5b": 0.125,    # implant enclosure of tap, periphery rules only
+    "n/psd.7": 0.13,      # implant spacing to diff or tap of the other type, periphery rules only
     "licon.1": 0.17,      # licon size
     "licon.2": 0.17,      # licon spacing
+    "licon.5a": 0.04,     # diff enclosure of licon
     "licon.5c": 0.06,     # diff enclosure of licon, one direction
     "licon.7": 0.12,      # tap enclosure of licon, one direction
     "licon.8": 0.05,      # poly enclosure of licon
     "licon.8a": 0.08,     # poly enclosure of licon, one direction
-    "licon.9": 0.11,      # poly licon spacing to psdm
+    "licon.9": 0.11,      # poly licon spacing to psdm, periphery rules only
     "licon.11": 0.055,    # diff licon to gate
     "licon.13": 0.09,     # npc spacing to diff licon
     "licon.14": 0.19,     # poly licon to diff or tap
-    "licon.15": 0.10,     # npc enclosure of poly licon
+    "licon.15": 0.10,     # npc enclosure of poly licon, periphery rules only
     "li.3": 0.17,         # li spacing
     "li.5": 0.08,         # li enclosure of licon, one direction
     "ct.1": 0.17,         # mcon size
@@ -95,16 +100,16 @@ RULES = {
     "capm.5": 0.14,       # capm spacing to via3 outside it
     "via2.5": 0.085,      # met2 enclosure of via2, one direction
     "capm.8": 0.14,       # capm spacing to via2, as Magic checks it
-    "capm.11": 1.34,      # capm spacing to unrelated met3, as Magic checks it
+    "capm.11": 1.34,      # capm spacing to unrelated met3, as Magic checks it, stricter than the KLayout deck
     # precision poly resistors
     "licon.1b": 0.19,     # contact slot width in a precision resistor
-    "licon.1c": 2.0,      # contact slot length in a precision resistor
-    "licon.2c": 0.51,     # slot spacing, side by side
+    "licon.1c": 2.0,      # contact slot length in a precision resistor, periphery rules only
+    "licon.2c": 0.51,     # slot spacing, side by side, periphery rules only
     "poly.9": 0.48,       # precision resistor spacing to diff or tap
     "rpm.1a": 1.27,       # rpm and urpm width
-    "rpm.3": 0.20,        # rpm enclosure of the resistor
-    "rpm.4": 0.11,        # psdm enclosure of the resistor
-    "rpm.5": 0.095,       # npc enclosure of the resistor
+    "rpm.3": 0.20,        # rpm enclosure of the resistor, periphery rules only
+    "rpm.4": 0.11,        # psdm enclosure of the resistor, periphery rules only
+    "rpm.5": 0.095,       # npc enclosure of the resistor, periphery rules only
 }
 
 # Devices that the library draws, with the kit's model names
