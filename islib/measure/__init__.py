@@ -1,0 +1,1 @@
+"""Measurements on simulated sweeps of the library's cells and of the LNA."""

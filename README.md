@@ -77,6 +77,21 @@ The resistance in the table comes from the ngspice run of `tests/test_resistor.p
 
 The extraction in the sign-off run on commit 0733887 adds 2.67 pF of wiring between TOP and BOT of `mim_dcblock`, which is 4.5 % of its 60 pF. Magic counts the met4 sheet's overlap with met3 through the capm (0.084 fF/µm² over 31,500 µm²), although the capm shields it in silicon, so every extracted MiM capacitor reads 4 to 5 % high, and the LNA's capacitors must be sized with that in mind. A met4 comb over the via3 columns in place of the full cover raised the figure to 3.22 pF in a trial extraction, because Magic also counts the fringe of every strip's edge, so the top plate stays fully covered. In the same sign-off extraction the wiring adds 20.4 fF across A and 20.3 fF across B of `mim_array`, and the top plates see 10.2 and 11.0 fF to the dummies' VSS, because B's units sit beside the end dummies.
 
+### Mirror ratio over the output window
+
+Each mirror is held to its ratio over the output window that the LNA will give it, not only where OUT sits at V(IN). An NMOS mirror sinks the M2 source at S2 (about 0.4 V) and feeds PMOS diodes, whose gates sit at 0.44 to 1.01 V over the corners in single-finger kit runs, so its window is 0.3 to 1.2 V from OUT to VSS. A PMOS mirror feeds NMOS diodes (0.66 to 0.90 V) and the M2 replica stack, whose top is VG2 (about 1.17 to 1.36 V), so its window is 0.4 to 1.4 V. `islib/measure/mirror.py` takes the swept output and gives the ratio error at each point, the worst point and the output resistance from a straight-line fit over the window.
+
+The ratio must hold within ±8 % of B/A everywhere in the window. At ff_hot a bias current 8 % low lowers the g_m of M3's NMOS by 4.6 % (0.39 dB of the 0.4 dB of gain margin in the plan's budget table), and 8 % high on M3's 7.5 mA takes the 0.6 mA of supply-current margin, so 8 % is the most that either row can take. Note that a bias leg may pass through two mirrors and a replica, whose errors add, and no limit is set per leg yet.
+
+`tests/test_netlist_sim.py` feeds 10 µA into IN and sweeps OUT over the window in 50 mV steps at tt, ss_hot and ff_cold. The figures below come from those decks on commit b0ac36f. The fitted output resistance of `mirror_n` at tt is within 8 % of a second run, in which one kit finger at the same V_GS and mid-window V_DS gives 1/g_ds shared by the eight output fingers (258.6 kΩ). The fit is an average over a curved characteristic, which runs locally from 118 kΩ at 0.3 V to 330 kΩ at 1.2 V.
+
+| Cell | Window | Worst at tt | Worst at ss_hot | Worst at ff_cold | Output resistance at tt |
+|---|---|---|---|---|---|
+| `mirror_n` | 0.3 to 1.2 V | -5.9 % at 0.3 V | -5.9 % at 0.3 V | -6.2 % at 0.3 V | 238 kΩ |
+| `mirror_p` | 0.4 to 1.4 V | -3.4 % at 1.4 V | -3.5 % at 1.4 V | -3.5 % at 1.4 V | 1.45 MΩ |
+
+The null bench's sweep to four times IB2 will push VG2 above 1.4 V, outside this window, where a unit of `mirror_p`'s size falls 10 to 18 % at 1.6 V in an exploratory run. The LNA's PMOS mirror must therefore run at a lower current density than `mirror_p`, as the plan asks.
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of the sign-off run applies it to a copy of the project, rebuilds the GDS there and expects the named check to fail.
