@@ -29,7 +29,7 @@ First review
      - A self-biased 90/180 µm inverter draws 2.72 mA at tt, 0.67 mA at ss_cold and 6.2 mA at ff_hot. At ss_cold R_in is near 115 Ω and S11 near -8 dB across the band.
      - blocks s11, idd
      - The mirror holds the M1 current, through a PMOS head device or an AC-coupled PMOS gate biased from a replica.
-     - ``studies/review2`` (``case1_x1``, outside CI) gives 2.50 mA at tt, 0.58 mA at ss_cold and 5.97 mA at ff_hot for the plain inverter with hsa set. That study drew 5 µm fingers, while the cell ``inverter_m1`` has fingers of 3.75 µm, which fall in other model bins, so its current will differ. Not written yet: the ac and supply benches on the schematic at ss_cold and ff_hot.
+     - ``studies/review2`` (``case1_x1``, outside CI) gives 2.50 mA at tt, 0.58 mA at ss_cold and 5.97 mA at ff_hot for the plain inverter with hsa set. The cell ``inverter_m1`` is now the revised plan's M1 (164/76 µm in 4 µm fingers) with split gates, so its current is set by the PMOS gate bias rather than by self-biasing. Self-biased with every gate on OUT it draws 1.756 mA at tt, which ``tests/test_inverter_sim.py`` holds to the kit fingers alone in a second run. Not written yet: the ac and supply benches on the schematic at ss_cold and ff_hot.
    * - 4
      - The NF budget left out the noise of R_F, the device temperature and the channel noise of the sky130 models. A schematic run with an NMOS M3 at 60 mS gave 4.0 to 4.5 dB at tt and near 5.4 dB at ss_hot, and a 0.15 µm M3 had more flicker than thermal noise at 0.2 GHz.
      - blocks nf
@@ -109,7 +109,7 @@ A second design review read the plan and the specification and found two more ca
      - A mirror whose output is a multi-finger device and whose reference is one finger of another width held its ratio only within 0.76 to 1.30 over the corners.
      - wrong figure
      - Every mirror is built from unit devices, the reference included.
-     - The ``Mirror`` dataclass builds input and output from one unit and places the units by ``islib.placement``. ``test_mirror_holds_its_ratio`` runs ``mirror_n`` and ``mirror_p`` at tt with the output held at the input's voltage and asks for 4 and 2 within 0.1 %, and ``test_mirror_drawing_follows_its_row`` reads each unit's drain from the layout's metal. Not written yet: the supply bench's branch currents at every corner, on row ``islib:bench:supply``.
+     - The ``Mirror`` dataclass builds input and output from one unit and places the units by ``islib.placement``. ``test_mirror_holds_its_ratio_over_its_window`` sweeps the output of ``mirror_n`` and ``mirror_p`` over the window that the LNA gives it at tt, ss_hot and ff_cold, asks for 4 and 2 within ±8 % everywhere and within 0.1 % where OUT crosses V(IN) (row 28), and ``test_mirror_drawing_follows_its_row`` reads each unit's drain from the layout's metal. Not written yet: the supply bench's branch currents at every corner, on row ``islib:bench:supply``.
    * - 17
      - ngspice ignored ``m=`` on the kit's res_high_po and cap_mim_m3_1 subcircuits, so a parallel pair simulated as one device.
      - wrong figure
@@ -155,3 +155,43 @@ A second design review read the plan and the specification and found two more ca
      - minor
      - The plan no longer claims strong inversion, and the bench's slope check of 3 ± 0.3 stays as it is.
      - Not written yet: the iip3 bench's slope check, on row ``islib:bench:iip3``.
+
+Review of the matched primitives
+--------------------------------
+
+A review of the landed mirror, inverter, resistor and MiM cells read and rebuilt them, ran them in ngspice at every corner, extracted them with Magic in RC mode, and drew 37 single-edit mutants of the generators. It found no wrong cell, but three matching weaknesses, two gaps in the tests and one feature that the revised plan needs (rows 26 to 30). The contact count that row 29 asked for found one more weakness in the MOS strip, which is mended with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - ``Mirror(..., ratio=(2, 5), pattern="interdigitated")`` built ``D B B A B B A B D``, whose centroids sit 0.7 of a unit apart (about 1.8 µm for the 2 × 2 µm unit at L = 1 µm), although ``D B B A B A B B D`` is also interdigitated and symmetric. 2:8 and 4:7 did the same.
+     - matching
+     - The longer runs are handed out in mirrored pairs from the centre, and ``check_pattern`` asks for equal centroids wherever the counts differ and are not both odd. Odd against odd (3:5) keeps an offset of 0.27 of a unit, which the README states.
+     - ``tests/test_placement.py``: the rows of 2:5, 5:2, 2:8, 8:2, 4:7 and 7:4, five asymmetric rows that keep the run rule (refused), the rows without a symmetric form (accepted), and the sweep of every ratio up to 12:12. ``studies/sweep`` cells ``sweep_mirror_n_2_5`` and ``sweep_mirror_p_7_4`` pass DRC and LVS.
+   * - 27
+     - In ``res_ratio`` the track assignment took A1 to the second bottom track through a longer li stub. Magic's RC extraction gave 51.0 Ω on A1 and 41.0 Ω on B1 against 39.9 Ω on the other terminals, about 0.85 % of systematic error in R2/R1 and R3/R1. A one-edit change that let a VSS met1 piece run over every top head passed every test and the sign-off.
+     - matching
+     - Every head has the same li stub and mcon row and runs out on met1 to the depth of the outermost track, where a via row lands it on its met2 link or pin. The taps are joined by a met2 strap beyond the bottom tracks, so no VSS met1 lies over an active segment. Every terminal of ``res_ratio`` now reads 42.54 Ω, and R2/R1 and R3/R1 are within 0.10 %. The 2.85 µm 1:1 pair keeps 0.35 % from its met2 links, which span three pitches against one.
+     - ``tests/test_resistor.py`` (``check_equal_heads`` and ``check_vss_clear`` on ``res_ratio``, the 1:1 pair and every probe, and the planted layouts of ``tests/cases/resistor_faults.py``, which must fail). ``studies/res_wiring`` (Magic RC extraction, run outside CI, before and after).
+   * - 28
+     - ``test_mirror_holds_its_ratio`` held OUT at V(IN), so a mirror of any length passed it. ``mirror_n`` reads -5.9 % at V_OUT = 0.3 V and +4.1 % at 1.2 V at tt.
+     - test gap
+     - Each mirror is swept over the window that the LNA gives it (0.3 to 1.2 V for an NMOS mirror, 0.4 to 1.4 V for a PMOS one) and held within ±8 % of its ratio, the most that the gain and supply-current margins at ff_hot can take. The README gives the figures and each mirror's output resistance.
+     - ``tests/test_netlist_sim.py::test_mirror_holds_its_ratio_over_its_window`` at tt, ss_hot and ff_cold, ``test_mirror_output_resistance_matches_the_kit_device``, and ``tests/test_mirror_window.py`` (a point just past the tolerance, the worst point in both orders, garbled sweeps).
+   * - 29
+     - Raising licon.2 from 0.17 to 0.19 µm in ``islib/tech.py`` passed every test and the sign-off, although every MOS contact column lost a cut. The count then showed that the strip held one licon fewer than the rules allow at W = 4 µm (licon.5c along the column where licon.5a does) and one mcon fewer at W = 1 and 2 µm (mcons only over the licon run).
+     - test gap
+     - Each rule value is held to the kit's KLayout deck or Magic's tech file, read at test time, or marked as taken from the periphery rules. The strip uses licon.5a along its columns, fills the li with mcons and moves the dummy-gate contacts down to keep li.3.
+     - ``tests/test_rules.py`` (the decks, garbled and missing decks, and the ``licon_space_raised`` patch applied to a copy), and the contact counts of ``tests/test_mos_layout.py`` on every cell and on probes from 0.42 to 10 µm.
+   * - 30
+     - In the revised plan each gate of M1 is coupled and biased on its own, but ``InverterPair`` joined its gates.
+     - blocks the LNA's M1 bias
+     - ``InverterPair`` takes joined (IN) or split (INN and INP) gates with one drain net. ``inverter_m1`` is redrawn at the budget table's M1 (41 × 4 µm NMOS, 19 × 4 µm PMOS, L = 0.15 µm) with split gates, and ``inverter`` stays joined for the crystal-oscillator core.
+     - ``tests/test_matched_layout.py::test_split_gates_reach_their_own_half`` (INN and INP traced through met1, li and poly to their own gates, one OUT), ``tests/test_inverter_sim.py`` (the pair's current against the kit fingers alone in a second run), and ``studies/sweep`` cells ``sweep_inverter_split_min`` and ``sweep_inverter_split_wide_p``.

@@ -3,8 +3,6 @@
 from dataclasses import dataclass
 from fractions import Fraction
 
-import klayout.db as kdb
-
 from islib import tech
 from islib.draw import Canvas, cut_positions, floor_grid, nm, rule
 from islib.params import check_choice, check_int, snapped_length
@@ -177,7 +175,8 @@ class Frame:
     pitch: int
     segments: int
     slots: tuple        # left edges of the slots in a head, from the segment's left edge
-    track: int
+    pad: int            # height of the mcon row beyond every head
+    track: int          # height of a met2 track
     tap: int
 
     def left(self, place):
@@ -197,13 +196,20 @@ class Frame:
         space = rule("poly.9")
         return -space - self.tap, self.right + space
 
-    def track_span(self, end, index):
-        """(bottom, top) of met1 track `index` counted outwards at the "top" or "bottom" end."""
-        step = self.track + rule("m1.2")
+    def pad_span(self, end):
+        """(bottom, top) of the mcon row just beyond the poly at the "top" or "bottom" end."""
         if end == "top":
-            bottom = self.length + self.head + index * step
+            bottom = self.length + self.head
+            return bottom, bottom + self.pad
+        return -self.head - self.pad, -self.head
+
+    def track_span(self, end, index):
+        """(bottom, top) of met2 track `index` counted outwards from the mcon row."""
+        step = self.track + rule("m2.2")
+        if end == "top":
+            bottom = self.length + self.head + self.pad + index * step
             return bottom, bottom + self.track
-        top = -self.head - index * step
+        top = -self.head - self.pad - index * step
         return top - self.track, top
 
 
@@ -215,12 +221,13 @@ def frame(array: ResistorArray) -> Frame:
         raise ValueError(f"w: {array.w} um holds {len(slots)} slots, not the kit's {tech.RES_WIDTHS[array.w]}")
     head = SLOT_OFFSET_NM + rule("licon.1c") + border
     return Frame(width, nm(array.l), head, width + rule("poly.2"), len(array.order), tuple(slots),
-                 rule("ct.1") + 2 * rule("m1.5"), rule("licon.1") + 2 * rule("licon.5c"))
+                 rule("ct.1") + 2 * rule("m1.5"), rule("via.1a") + 2 * rule("m2.4"),
+                 rule("licon.1") + 2 * rule("licon.5c"))
 
 
 @dataclass(frozen=True)
 class Piece:
-    """One met1 shape on a track: a series link, a terminal pad or a piece of VSS."""
+    """One met2 shape on a track: a series link or a terminal pad."""
 
     net: str
     end: str
@@ -229,12 +236,11 @@ class Piece:
     right: int
 
 
-def pieces(array: ResistorArray, frame: Frame, taps):
-    """Every met1 piece at both ends.
+def pieces(array: ResistorArray, frame: Frame):
+    """Every met2 piece at both ends.
 
     A resistor starts at the lower head of its leftmost segment and runs left to right,
-    so its links alternate top and bottom. VSS runs from tap to tap along the bottom and
-    from each tap to its dummies along the top.
+    so its links alternate top and bottom.
     """
     found = []
 
@@ -250,26 +256,18 @@ def pieces(array: ResistorArray, frame: Frame, taps):
         for link, (this, that) in enumerate(zip(places, places[1:]), 1):
             add(f"R{number}_{link}", "top" if link % 2 else "bottom", [this, that])
         add(last, "top" if len(places) % 2 else "bottom", places[-1:])
-
-    tap_metal = [tap_metal_x(frame, x) for x in taps]
-    dummies = [index for index, label in enumerate(order) if label == "D"]
-    found.append(Piece("VSS", "bottom", tuple(dummies), tap_metal[0][0], tap_metal[1][1]))
-    if array.dummies:
-        left, right = dummies[:array.dummies], dummies[array.dummies:]
-        found.append(Piece("VSS", "top", tuple(left), tap_metal[0][0], frame.contact(left[-1])[1]))
-        found.append(Piece("VSS", "top", tuple(right), frame.contact(right[0])[0], tap_metal[1][1]))
     return found
 
 
 def assign_tracks(found):
     """Track of every piece, by greedy interval colouring at each end: pieces are taken by
-    their left edge and each goes on the innermost track where it keeps m1.2 from the last one."""
+    their left edge and each goes on the innermost track where it keeps m2.2 from the last one."""
     tracks = {}
     for end in ("bottom", "top"):
         last = []
         for piece in sorted((p for p in found if p.end == end), key=lambda p: (p.left, p.right)):
             for index, right in enumerate(last):
-                if right + rule("m1.2") <= piece.left:
+                if right + rule("m2.2") <= piece.left:
                     break
             else:
                 index = len(last)
@@ -281,7 +279,7 @@ def assign_tracks(found):
 
 def tap_metal_x(frame, tap_left):
     middle = tap_left + frame.tap // 2
-    half = rule("ct.1") // 2 + rule("m1.4")
+    half = max(rule("ct.1") // 2 + rule("m1.4"), rule("via.1a") // 2 + rule("via.4a"))
     return middle - half, middle + half
 
 
@@ -296,22 +294,31 @@ def _segment(canvas, frame, place):
             canvas.box("licon", left + x, bottom, left + x + slot, bottom + long)
 
 
-def _stub(canvas, frame, place, end, track):
-    """li from a head out to its track, with a row of mcons under the track."""
+def _head(canvas, frame, place, end, depth):
+    """li from a head to its mcon row, and met1 from the row out to the outermost of `depth` tracks."""
     left, right = frame.contact(place)
-    bottom, top = track
+    bottom, top = frame.pad_span(end)
+    outer = frame.track_span(end, depth - 1)
     if end == "top":
         canvas.box("li", left, frame.length, right, top)
+        canvas.box("met1", left, bottom, right, outer[1])
     else:
         canvas.box("li", left, bottom, right, 0)
+        canvas.box("met1", left, outer[0], right, top)
     middle = (bottom + top) // 2
     half = rule("ct.1") // 2
     canvas.cuts("mcon", left + rule("m1.4"), middle - half, right - rule("m1.4"), middle + half)
 
 
+def _vias(canvas, left, right, track):
+    """One row of vias across `left`..`right` in the middle of a met2 track."""
+    inset = max(rule("via.5a"), rule("m2.5"))
+    canvas.cuts("via", left + inset, track[0] + rule("m2.4"), right - inset, track[1] - rule("m2.4"))
+
+
 def _tap(canvas, frame, tap_left, reach):
     """p+ tap strip beside the row over the height of the poly, with its met1 column
-    stretched to `reach` (bottom, top)."""
+    stretched over every y in `reach`."""
     bottom, top = -frame.head, frame.length + frame.head
     canvas.box("tap", tap_left, bottom, tap_left + frame.tap, top)
     _, ys = canvas.cuts("licon", tap_left + rule("licon.5c"), bottom + rule("licon.7"),
@@ -321,8 +328,8 @@ def _tap(canvas, frame, tap_left, reach):
     canvas.box("li", x, first - rule("li.5"), x + rule("licon.1"), last + rule("li.5"))
     _, ys = canvas.cuts("mcon", x, first, x + rule("licon.1"), last)
     metal_left, metal_right = tap_metal_x(frame, tap_left)
-    canvas.box("met1", metal_left, min(reach[0], ys[0] - rule("m1.5")),
-               metal_right, max(reach[1], ys[-1] + rule("ct.1") + rule("m1.5")))
+    canvas.box("met1", metal_left, min(*reach, ys[0] - rule("m1.5")),
+               metal_right, max(*reach, ys[-1] + rule("ct.1") + rule("m1.5")))
 
 
 def _implants(canvas, frame, implant, taps):
@@ -351,25 +358,49 @@ def draw(array: ResistorArray, name: str) -> Canvas:
     for place in range(layout.segments):
         _segment(canvas, layout, place)
 
-    taps = layout.tap_columns()
-    found = pieces(array, layout, taps)
+    # Every head, dummies too, gets the same li stub, mcon row and met1 out to the outermost
+    # track at either end. li is about 100 times met1's sheet resistance, so a head whose li
+    # ran out to a deeper track would carry several ohms more than its neighbours.
+    found = pieces(array, layout)
     tracks = assign_tracks(found)
+    depth = max(tracks.values()) + 1
+    for place in range(layout.segments):
+        for end in ("bottom", "top"):
+            _head(canvas, layout, place, end, depth)
+
+    # links and terminals on met2
     boxes = {}
     for piece in found:
-        bottom, top = layout.track_span(piece.end, tracks[piece])
-        boxes[piece] = kdb.Box(piece.left, bottom, piece.right, top)
-        canvas.box("met1", piece.left, bottom, piece.right, top)
+        track = layout.track_span(piece.end, tracks[piece])
+        boxes[piece] = canvas.box("met2", piece.left, track[0], piece.right, track[1])
         for place in piece.places:
-            _stub(canvas, layout, place, piece.end, (bottom, top))
+            _vias(canvas, *layout.contact(place), track)
 
-    vss = [boxes[piece] for piece in found if piece.net == "VSS"]
-    for tap_left, (metal_left, _) in zip(taps, (tap_metal_x(layout, x) for x in taps)):
-        joined = [box for box in vss if box.left <= metal_left < box.right]
-        _tap(canvas, layout, tap_left, (min(box.bottom for box in joined), max(box.top for box in joined)))
+    # VSS: met1 from each tap over its own dummies only, and a met2 strap from tap to tap
+    # beyond the outermost bottom track, so no VSS met1 passes over an active head.
+    taps = layout.tap_columns()
+    strap_track = layout.track_span("bottom", depth)
+    columns = [tap_metal_x(layout, tap) for tap in taps]
+    half = rule("via.1a") // 2
+    middles = [(left + right) // 2 for left, right in columns]
+    strap = canvas.box("met2", middles[0] - half - rule("m2.5"), strap_track[0],
+                       middles[1] + half + rule("m2.5"), strap_track[1])
+    dummies = [place for place, label in enumerate(array.order) if label == "D"]
+    sides = (dummies[:array.dummies], dummies[array.dummies:])
+    for tap_left, (metal_left, metal_right), middle, side in zip(taps, columns, middles, sides):
+        _vias(canvas, middle - half - rule("via.5a"), middle + half + rule("via.5a"), strap_track)
+        reach = [strap_track[0] + rule("m2.4") - rule("via.5a")]
+        for end in ("bottom", "top") if side else ():
+            bottom, top = layout.pad_span(end)
+            extents = [layout.contact(place) for place in side] + [(metal_left, metal_right)]
+            canvas.box("met1", min(e[0] for e in extents), bottom, max(e[1] for e in extents), top)
+            reach += [bottom, top]
+        _tap(canvas, layout, tap_left, reach)
     _implants(canvas, layout, array.implant, taps)
 
     for piece in found:
-        if piece.net in array.ports and (piece.net != "VSS" or piece.end == "bottom"):
-            canvas.port(piece.net, "met1", boxes[piece])
+        if piece.net in array.ports:
+            canvas.port(piece.net, "met2", boxes[piece])
+    canvas.port("VSS", "met2", strap)
     canvas.move_to_origin()
     return canvas

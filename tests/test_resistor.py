@@ -1,5 +1,7 @@
 import re
+import sys
 from fractions import Fraction
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -9,7 +11,14 @@ from islib.resistor import ResistorArray, arrange, check_order
 
 from fields import assert_refused
 from geometry import region
+from resistor_checks import WiringError, check_equal_heads, check_vss_clear, metal_nets
 from spice_run import run, setting
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE / "cases"))
+sys.path.insert(0, str(HERE.parent / "studies" / "res_wiring"))
+import resistor_faults  # noqa: E402
+import wiring  # noqa: E402
 
 CELLS = {name: cell for name, cell in cells.CELLS.items() if isinstance(cell, ResistorArray)}
 PROBES = {
@@ -159,12 +168,12 @@ def test_unequal_counts_in_both_orders():
 # layout
 
 def connections(canvas):
-    """The layout's resistor segments as a graph on merged met1 shapes.
+    """The layout's resistor segments as a graph on metal nets, met1 and met2 joined by vias.
 
-    Returns the poly box of every segment left to right and, for each, the indices of the
-    met1 shapes that its two heads reach through licon, li and mcon.
+    Returns the merged metal shapes with the net of each, the poly box of every segment left to
+    right and, for each, the nets that its two heads reach through licon, li and mcon.
     """
-    metal = list(region(canvas, "met1").each())
+    shapes, nets = metal_nets(canvas)
     mcon = region(canvas, "mcon")
     licon = region(canvas, "licon")
     poly = sorted((polygon.bbox() for polygon in region(canvas, "poly").each()), key=lambda box: box.left)
@@ -173,15 +182,17 @@ def connections(canvas):
         reached = []
         for li in region(canvas, "li").interacting(licon & kdb.Region(box)).each():
             cuts = mcon & kdb.Region(li)
-            reached.append({index for index, shape in enumerate(metal)
-                            if not (kdb.Region(shape) & cuts).is_empty()})
+            reached.append({nets[index] for index, (metal, shape) in enumerate(shapes)
+                            if metal == "met1" and not (kdb.Region(shape) & cuts).is_empty()})
         heads.append(reached)
-    return metal, poly, heads
+    return (shapes, nets), poly, heads
 
 
 def pin_metal(canvas, metal, name):
-    _, box = canvas.pins[name][0]
-    return {index for index, shape in enumerate(metal) if kdb.Region(shape).interacting(kdb.Region(box)).count()}
+    shapes, nets = metal
+    layer, box = canvas.pins[name][0]
+    return {nets[index] for index, (kind, shape) in enumerate(shapes)
+            if kind == layer and kdb.Region(shape).interacting(kdb.Region(box)).count()}
 
 
 def walk(canvas, metal, heads, first, last):
@@ -217,7 +228,8 @@ def test_segments_follow_the_order(name):
     assert [(box.left, box.width(), box.height()) for box in markers] == \
         [(box.left, box.width(), round(cell.l * 1000)) for box in poly]
 
-    # every head on one met1 shape, and every port on its own
+    # every head on one net, and every port on its own
+    assert all(len(reached) == 2 for reached in heads)
     assert all(len(shapes) == 1 for reached in heads for shapes in reached)
     pins = [pin_metal(canvas, metal, port) for port in cell.ports]
     assert all(len(shapes) == 1 for shapes in pins) and len(set().union(*pins)) == len(pins)
@@ -264,6 +276,245 @@ def test_heads_and_implants(name):
     assert taps.count() == 2
     assert poly.separation_check(taps, 480).is_empty()
     assert (taps & poly.sized(480)).is_empty()
+
+
+# head wiring and VSS
+
+PAIR = ResistorArray("res_high_po", w=2.85, l=2, segments=(2, 2))
+WIRED = {"res_ratio": CELLS["res_ratio"], "res_pair": PAIR}
+CHECKED = {**SHOWN, "res_pair": PAIR}
+
+
+def drawn_poly(canvas):
+    return sorted((polygon.bbox() for polygon in region(canvas, "poly").each()), key=lambda box: box.left)
+
+
+@pytest.mark.parametrize("name", sorted(CHECKED))
+def test_every_head_wired_alike(name):
+    cell = CHECKED[name]
+    canvas = resistor.draw(cell, name)
+    _, beyond, _, row = check_equal_heads(canvas, cell, name)
+    assert (beyond, row) == (290, 145)
+
+    # the met1 from every active head's mcon row is one shape with one via row, the same at every head
+    metal = region(canvas, "met1")
+    sizes = set()
+    for box, label in zip(drawn_poly(canvas), cell.order):
+        if label != "D":
+            heads = region(canvas, "li").interacting(region(canvas, "licon") & kdb.Region(box))
+            for li in heads.each():
+                reached = list(metal.interacting(region(canvas, "mcon") & kdb.Region(li)).each())
+                assert len(reached) == 1 and reached[0].is_box()
+                vias = (region(canvas, "via") & kdb.Region(reached[0])).count()
+                sizes.add((reached[0].bbox().width(), reached[0].bbox().height(), vias))
+    assert len(sizes) == 1 and sizes.pop()[2] > 0
+
+
+@pytest.mark.parametrize("name", sorted(CHECKED))
+def test_no_vss_met1_over_an_active_segment(name):
+    cell = CHECKED[name]
+    canvas = resistor.draw(cell, name)
+    assert len(check_vss_clear(canvas, cell, name)) == 2
+
+    # one met2 strap on VSS, below every track
+    shapes, nets = metal_nets(canvas)
+    metal, strap = canvas.pins["VSS"][0]
+    assert metal == "met2"
+    vss = {nets[index] for index, (kind, shape) in enumerate(shapes) if kind == "met2" and shape.bbox() == strap}
+    met2 = [(shape.bbox(), nets[index] in vss) for index, (kind, shape) in enumerate(shapes) if kind == "met2"]
+    assert [box for box, on_vss in met2 if on_vss] == [strap]
+    assert strap.top < min(box.bottom for box, on_vss in met2 if not on_vss)
+
+
+@pytest.mark.parametrize("name", sorted(WIRED))
+def test_vss_bar_over_the_row_is_refused(name):
+    cell = WIRED[name]
+    canvas = resistor.draw(cell, name)
+    resistor_faults.vss_bar_over_row(canvas)
+    first = cell.order[cell.dummies]
+    with pytest.raises(WiringError, match=rf"^{name}: VSS met1 from x = .* lies over "
+                                          rf"segment {cell.dummies} \(resistor {first}\), "):
+        check_vss_clear(canvas, cell, name)
+    check_equal_heads(canvas, cell, name)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_vss_met1_up_to_an_active_segment(side):
+    cell = CELLS["res_ratio"]
+    poly = drawn_poly(resistor.draw(cell, "res_ratio"))
+    place = 1 if side == "left" else len(poly) - 2
+    edge = poly[place].left if side == "left" else poly[place].right
+    step = 5 if side == "left" else -5
+
+    canvas = resistor.draw(cell, "res_ratio")
+    resistor_faults.vss_reach(canvas, side, edge)
+    check_vss_clear(canvas, cell, "res_ratio")
+
+    canvas = resistor.draw(cell, "res_ratio")
+    resistor_faults.vss_reach(canvas, side, edge + step)
+    with pytest.raises(WiringError, match=rf"lies over segment {place} \(resistor 3\)$"):
+        check_vss_clear(canvas, cell, "res_ratio")
+
+
+@pytest.mark.parametrize("name", sorted(WIRED))
+@pytest.mark.parametrize("place, end", [(0, "bottom"), (-1, "top"), (3, "top"), (4, "bottom")])
+def test_longer_stub_is_refused(name, place, end):
+    cell = WIRED[name]
+    place %= len(cell.order)
+    label = "dummy" if cell.order[place] == "D" else f"resistor {cell.order[place]}"
+    canvas = resistor.draw(cell, name)
+    resistor_faults.longer_stub(canvas, place, end, 5)
+    with pytest.raises(WiringError, match=rf"^head wiring differs: {name}: segment {place} \({label}\), {end} head "
+                                          rf"has li \d+ nm wide reaching 295 nm beyond the poly, \d+ mcon in a row "
+                                          rf"145 nm beyond it; the other {2 * len(cell.order) - 1} heads have "
+                                          rf"li \d+ nm wide reaching 290 nm"):
+        check_equal_heads(canvas, cell, name)
+
+
+def test_unequal_heads_without_a_majority_are_all_named():
+    cell = ResistorArray("res_high_po", w=1.41, l=4, segments=(1,), dummies=0)
+    for end in ("bottom", "top"):
+        canvas = resistor.draw(cell, "probe")
+        resistor_faults.longer_stub(canvas, 0, end, 400)
+        with pytest.raises(WiringError) as error:
+            check_equal_heads(canvas, cell, "probe")
+        message = str(error.value)
+        assert "bottom head has" in message and "top head has" in message and "the other" not in message
+
+
+def test_head_short_of_an_mcon_is_refused():
+    cell = CELLS["res_ratio"]
+    canvas = resistor.draw(cell, "res_ratio")
+    resistor_faults.mcon_missing(canvas, 4, "top")
+    with pytest.raises(WiringError, match=r"segment 4 \(resistor 1\), top head has li 1050 nm wide reaching "
+                                          r"290 nm beyond the poly, 2 mcon"):
+        check_equal_heads(canvas, cell, "res_ratio")
+
+
+def test_checks_refuse_a_broken_layout():
+    cell = CELLS["res_ratio"]
+    canvas = resistor.draw(cell, "res_ratio")
+    resistor_faults.li_missing(canvas, 2, "bottom")
+    with pytest.raises(WiringError, match=r"segment 2 \(resistor 2\), bottom head: the li on the slots is 0 shapes"):
+        check_equal_heads(canvas, cell, "res_ratio")
+
+    with pytest.raises(WiringError, match=r"^res_ratio: 4 segments drawn, the row .* has 9"):
+        check_equal_heads(resistor.draw(CELLS["res_bias"], "res_bias"), cell, "res_ratio")
+    with pytest.raises(WiringError, match=r"^res_ratio: 4 segments drawn"):
+        check_vss_clear(resistor.draw(CELLS["res_bias"], "res_bias"), cell, "res_ratio")
+
+    canvas = resistor.draw(cell, "res_ratio")
+    del canvas.pins["VSS"]
+    with pytest.raises(WiringError, match="^no VSS pin"):
+        check_vss_clear(canvas, cell, "res_ratio")
+
+    canvas = resistor.draw(cell, "res_ratio")
+    resistor_faults.vias_missing(canvas)
+    with pytest.raises(WiringError, match="^res_ratio: no met1 on the VSS net"):
+        check_vss_clear(canvas, cell, "res_ratio")
+
+    canvas = resistor.draw(cell, "res_ratio")
+    resistor_faults.stray_via(canvas)
+    with pytest.raises(WiringError, match=r"lands on \['met1'\], not on one met1 and one met2"):
+        check_vss_clear(canvas, cell, "res_ratio")
+
+
+# wiring study
+
+EXTRACTED = (HERE / "cases" / "res_wiring_probe.spice").read_text()
+TWO = ResistorArray("res_high_po", w=1.41, l=4, segments=(2,), dummies=0)
+
+
+def read(text, cell=TWO):
+    return wiring.wiring(cell, *wiring.parse(text, cell.model))
+
+
+def test_study_reads_each_wire():
+    found = read(EXTRACTED)
+    assert [wire for wire, _ in found[1]] == ["A", "link 1", "B"]
+    assert [ohms for _, ohms in found[1]] == [pytest.approx(20), pytest.approx(30), pytest.approx(5)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("R6 B B.t0 5", "R6 B B.t0 5ohm", "unparsed value '5ohm'"),
+    ("R6 B B.t0 5", "R6 B B.t0 0", "wire resistor B B.t0 of 0.0 ohm"),
+    ("R6 B B.t0 5\n", "", "B: no extracted wire resistor reaches it"),
+    ("R1 A.n0 A.t0 20\nR2 A.t0 A.n0 20\n", "R1 A.n1 A.t0 20\n", "A: not joined to A.t0"),
+    (".subckt probe A B VSS\n", "", "no .subckt line"),
+    (".ends", ".subckt other A B\n.ends", "a second .subckt"),
+    ("C0 A VSS 0.4f", ".option scale=1u", "unparsed line: .option"),
+    ("+ sky130_fd_pr__res_high_po_1p41", "+ sky130_fd_pr__res_high_po_2p85", "unexpected device"),
+    ("R8 VSS.t0 VSS.t1 2", "R8 A B 1", "wire resistor A B joins two nets"),
+    ("X0 A.t0 mid.t0", "X0 A.t0 B.t1", "B: 2 device terminals, not 1"),
+])
+def test_study_refuses_a_garbled_netlist(old, new, message):
+    assert old in EXTRACTED
+    with pytest.raises(wiring.StudyError, match=re.escape(message)):
+        read(EXTRACTED.replace(old, new))
+
+
+def test_study_refuses_a_short_chain():
+    with pytest.raises(wiring.StudyError, match="A: reaches B through 2 segments, not 3"):
+        read(EXTRACTED, ResistorArray("res_high_po", w=1.41, l=4, segments=(3,), dummies=0))
+
+
+@pytest.mark.parametrize("extracted, hand, passes", [
+    (14, 10, True), (14.1, 10, False), (10, 14, True), (10, 14.1, False), (10, 0, False), (0, 10, False),
+])
+def test_study_hand_comparison_limit(extracted, hand, passes):
+    if passes:
+        wiring.compare("probe A", extracted, hand, "by hand")
+    else:
+        with pytest.raises(wiring.StudyError, match="not within a factor 1.4"):
+            wiring.compare("probe A", extracted, hand, "by hand")
+
+
+def test_study_hand_figure(tmp_path):
+    tech_file = Path(tech.pdk_root()) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    kit = wiring.kit_figures(tech_file)
+    assert kit == {"li": 12.8, "licon": 152, "mcon": 9.3, "via": 4.5}
+
+    # res_ratio's A1: li from the slots' inner end (80 nm below the marker) to the mcon row's
+    # middle (145 nm beyond the poly, whose head is 2160 nm long), two slots, three mcon and vias
+    canvas = resistor.draw(CELLS["res_ratio"], "res_ratio")
+    ohms, _ = wiring.hand(canvas, kit, "A1")
+    squares = (2160 + 145 - 80) / 1050
+    assert ohms == pytest.approx(squares * 12.8 + 152 / (2 * 190 * 2000 / 170 ** 2) + 9.3 / 3 + 4.5 / 3)
+
+    resistor_faults.li_missing(canvas, 4, "bottom")
+    with pytest.raises(wiring.StudyError, match="A1: head wiring not found"):
+        wiring.hand(canvas, kit, "A1")
+
+    garbled = tmp_path / "sky130A.tech"
+    garbled.write_text(tech_file.read_text().replace("contact mcon", "contact mcn"))
+    with pytest.raises(wiring.StudyError, match="no mcon figure"):
+        wiring.kit_figures(garbled)
+
+
+NGSPICE = "Compatibility modes selected: hs a\n\ni(v1) = -8.33333e-04\ni(v2) = -4.00000e-04\n"
+
+
+def test_study_reads_the_currents():
+    assert wiring.currents(NGSPICE, 2) == [pytest.approx(1200), pytest.approx(2500)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Compatibility modes selected: hs a", "", "hsa is not in effect"),
+    ("i(v2) = -4.00000e-04\n", "", "not for 1 to 2"),
+    ("i(v2) = -4.00000e-04", "i(v2) = 4.00000e-04", "resistor 2: current 4.00000e-04 A does not flow"),
+    ("i(v1) = -8.33333e-04", "i(v1) = -0.00000e+00", "resistor 1: current -0.00000e+00 A does not flow"),
+    ("i(v1) = -8.33333e-04", "i(v1) = nan", "unparsed value 'nan'"),
+])
+def test_study_refuses_garbled_currents(old, new, message):
+    with pytest.raises(wiring.StudyError, match=re.escape(message)):
+        wiring.currents(NGSPICE.replace(old, new), 2)
+
+
+def test_study_keeps_a_foreign_folder(tmp_path):
+    (tmp_path / "keep").write_text("")
+    with pytest.raises(wiring.StudyError, match="is not a run folder of this study"):
+        wiring.main([str(tmp_path)])
+    assert (tmp_path / "keep").exists()
 
 
 # simulation

@@ -10,7 +10,7 @@ The current mirror is one such strip. Its input (A) and output (B) are built fro
 
 The inverter pair puts the nfet strip at the bottom and the pfet strip, mirrored, above it. The two gate straps meet face to face in the middle, and met2 columns join the two drain straps across them. VSS runs along the bottom and VDD along the top, each over its own tap. With joined gates (`gates="joined"`, the default) the two poly bars and straps are one shape and the input is IN. With split gates each half keeps its own input, INN for the nfet and INP for the pfet, and the straps sit 0.64 µm apart centre to centre, which is what the npc round the two poly bars needs (npc.2). The LNA's M1 uses split gates because each gate is AC-coupled and biased on its own.
 
-The poly-resistor array puts segments of one width and length side by side in one row, with dummy segments of the same size at both ends. Each segment is poly under the 66/13 marker, whose length is the `l` that Magic extracts, and each end holds a head of 0.19 × 2.0 µm contact slots (one slot at 0.35 and 0.69 µm wide, two at 1.41, four at 2.85 and eight at 5.73). The row is interdigitated and mirror-symmetric, so every resistor's centroid is the centre of the row. With the resistors numbered from 1, a 1:2:4 set becomes `D 3 2 3 1 3 2 3 D`. Only one resistor may have an odd count, and it takes the centre, so (1, 1) is refused with a pointer to (2, 2). Series links run on met1 tracks beyond the heads and alternate between the top and the bottom. li runs straight out of each head, and an mcon lands it on its track, so links that overlap take separate tracks. A p+ tap runs along each side of the row at 0.48 µm (poly.9), and met1 joins both taps and both heads of every dummy to VSS, which is also the body of every segment. The netlist names the kit's subcircuit for the width, such as `sky130_fd_pr__res_high_po_1p41`, because that is the one Magic extracts, and gives it `l` alone.
+The poly-resistor array puts segments of one width and length side by side in one row, with dummy segments of the same size at both ends. Each segment is poly under the 66/13 marker, whose length is the `l` that Magic extracts, and each end holds a head of 0.19 × 2.0 µm contact slots (one slot at 0.35 and 0.69 µm wide, two at 1.41, four at 2.85 and eight at 5.73). The row is interdigitated and mirror-symmetric, so every resistor's centroid is the centre of the row. With the resistors numbered from 1, a 1:2:4 set becomes `D 3 2 3 1 3 2 3 D`. Only one resistor may have an odd count, and it takes the centre, so (1, 1) is refused with a pointer to (2, 2). Series links run on met2 tracks beyond the heads and alternate between the top and the bottom, and links that overlap take separate tracks. Every head, dummies included, is wired alike. Its li runs 0.29 µm beyond the poly to one row of mcons, met1 runs from there as far as the outermost track at that end, and a row of vias lands it on its own link or pin. li has about 100 times met1's sheet resistance, so a head that reached a deeper track through li would carry several ohms more than its neighbours (`studies/res_wiring`). The links are on met2 because two links at one end can overlap without one holding the other, and a met1 jog from an outer track would then cross an inner one. A p+ tap runs along each side of the row at 0.48 µm (poly.9). Each tap's met1 joins the heads of its own dummies, and a met2 strap beyond the outermost bottom track joins the two taps and carries the VSS pin, so no VSS met1 passes over an active segment. VSS is also the body of every segment. The netlist names the kit's subcircuit for the width, such as `sky130_fd_pr__res_high_po_1p41`, because that is the one Magic extracts, and gives it `l` alone.
 
 A MiM capacitor is built from cap_mim_m3_1 units, each a capm plate over met3 whose top is contacted to met4 through via3 at a 1 µm pitch. A single capacitor puts all its units on one met3 plate under one met4 sheet, 0.84 µm apart (capm.2a), in the grid of rows and columns nearest to a square. A matched pair takes its row from `islib.placement` in common centroid, so 2:2 becomes `D B A A B D`, and a row of dummies above and below closes the ring. Each unit of a pair sits on a plate of its own, 2 µm from its neighbours, so that every plate stays 1.5 µm from any other capm (capm.11 as Magic checks it asks 1.34 µm). The channel above the row carries A's top plate on met4 and B's bottom plate on met2, and the channel below carries the other two. A bottom plate reaches its bus through a row of via2 in the plate's margin. The dummies' plates are joined into one met3 ring on VSS, and every dummy's top plate is tied down to it by via3 on its outer side, so each dummy is a shorted capacitor. The netlist puts the top plate first, which is the order that Magic extracts.
 
@@ -69,7 +69,7 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `mim_array` | a matched pair, 2 units each | 10 × 10 µm | `D B A A B D` in a ring of 14 dummies | 0.41 pF each |
 | `mim_dcblock` | one capacitor of 60 units | 22.2 × 22.2 µm | 6 rows of 10 on one plate | 60.0 pF |
 
-The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
 
 The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2.
 
@@ -77,7 +77,7 @@ The resistance in the table comes from the ngspice run of `tests/test_resistor.p
 
 The extraction in the sign-off run on commit 0733887 adds 2.67 pF of wiring between TOP and BOT of `mim_dcblock`, which is 4.5 % of its 60 pF. Magic counts the met4 sheet's overlap with met3 through the capm (0.084 fF/µm² over 31,500 µm²), although the capm shields it in silicon, so every extracted MiM capacitor reads 4 to 5 % high, and the LNA's capacitors must be sized with that in mind. A met4 comb over the via3 columns in place of the full cover raised the figure to 3.22 pF in a trial extraction, because Magic also counts the fringe of every strip's edge, so the top plate stays fully covered. In the same sign-off extraction the wiring adds 20.4 fF across A and 20.3 fF across B of `mim_array`, and the top plates see 10.2 and 11.0 fF to the dummies' VSS, because B's units sit beside the end dummies.
 
-### Mirror ratio over the output window
+## Mirror ratio over the output window
 
 Each mirror is held to its ratio over the output window that the LNA will give it, not only where OUT sits at V(IN). An NMOS mirror sinks the M2 source at S2 (about 0.4 V) and feeds PMOS diodes, whose gates sit at 0.44 to 1.01 V over the corners in single-finger kit runs, so its window is 0.3 to 1.2 V from OUT to VSS. A PMOS mirror feeds NMOS diodes (0.66 to 0.90 V) and the M2 replica stack, whose top is VG2 (about 1.17 to 1.36 V), so its window is 0.4 to 1.4 V. `islib/measure/mirror.py` takes the swept output and gives the ratio error at each point, the worst point and the output resistance from a straight-line fit over the window.
 
@@ -94,11 +94,18 @@ The null bench's sweep to four times IB2 will push VG2 above 1.4 V, outside this
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of the sign-off run applies it to a copy of the project, rebuilds the GDS there and expects the named check to fail.
+Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of the sign-off run applies a `[[fault]]` entry's patch to a copy of the project, rebuilds the GDS there and expects the named check to fail. A fault that guards one of our own tests is applied by that test, which runs the guarding cases on the copy in a subprocess.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | `mim_spacing_cut` | draws the units of a single MiM capacitor 0.80 µm apart, 40 nm under capm.2a | drc, as capm.2a on `mim_dcblock` |
+| `licon_space_raised` | raises licon.2 in `islib/tech.py` from 0.17 to 0.19 µm | `tests/test_rules.py`, as licon.2 against the KLayout deck and as short licon columns in `tests/test_mos_layout.py` |
+
+## Rule values
+
+Every rule value in `islib/tech.py` is held to the kit's own decks at test time. `tests/test_rules.py` reads the KLayout deck (sky130A_mr.drc) and the drc section of Magic's tech file from `$PDK_ROOT`, and each rule must equal the deck's value, or be stricter with its reason written beside it. Only capm.11 is stricter than the KLayout deck, because Magic asks 1.34 µm. A rule that neither deck states, such as the implant enclosures and the precision-resistor slots, is marked "periphery rules only" and comes from the SkyWater SKY130 periphery rules, section Periphery rules. A new rule that is neither mapped to a deck nor marked fails the test.
+
+`tests/test_mos_layout.py` counts the licons and mcons in every diffusion contact column of the MOS, mirror and inverter cells and of probes from 0.42 to 10 µm, against the count that the decks' cut size, spacing and enclosure allow. A column holds licon.5a (0.04 µm) along its length, because the diffusion meets licon.5c beside it, and its mcons fill the whole li, which reaches li.5 past the licons. The dummy-gate contacts under the strip sit low enough to keep li.3 from the column's li. A 4 µm finger holds 12 licons and 11 mcons per column.
 
 ## Layout
 
@@ -109,4 +116,4 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
 | `doc/` | the design review table |
-| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction) and `review2` (device runs for the second design review) |
+| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction) and `review2` (device runs for the second design review) |
