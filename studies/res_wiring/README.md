@@ -33,7 +33,7 @@ git worktree remove /tmp/res_head
 
 ## Result
 
-Both runs were made on commit b0ac36f, the first on the working tree with the head-wiring change to `islib/resistor.py` and the second on the worktree of b0ac36f itself.
+Both runs were first made on commit b0ac36f, the first on the working tree with the head-wiring change to `islib/resistor.py` and the second on the worktree of b0ac36f itself. The run on commit 17c2bcb, which holds the change, gave the same figures to the last digit.
 
 | Array | Wire | Before (Ω) | After (Ω) |
 |---|---|---|---|
