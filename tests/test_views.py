@@ -42,6 +42,22 @@ def test_netlist_counts_fingers_times_multiplier():
     assert len(lines) == 6 + 2
 
 
+
+def test_split_gate_netlist():
+    """inverter_m1: every active nfet gate on INN, every active pfet gate on INP, every drain on OUT."""
+    pair = cells.CELLS["inverter_m1"]
+    text = netlist("inverter_m1", pair)
+    assert ".subckt inverter_m1 INN INP OUT VDD VSS" in text
+    lines = devices(text)
+    nfets = [line for line in lines if line[2] == "INN"]
+    pfets = [line for line in lines if line[2] == "INP"]
+    assert len(nfets) == pair.n.active and len(pfets) == pair.p.active
+    assert all(line[5] == "sky130_fd_pr__nfet_01v8" and line[0].startswith("XN") for line in nfets)
+    assert all(line[5] == "sky130_fd_pr__pfet_01v8" and line[0].startswith("XP") for line in pfets)
+    assert {line[1] for line in nfets + pfets} == {"OUT"}
+    assert {line[3] for line in nfets} == {"VSS"} and {line[3] for line in pfets} == {"VDD"}
+    assert len(lines) == pair.n.gates + pair.p.gates
+
 # Hand values for W = 2 um: an inner region is 0.28 um wide and shared by two gates, an
 # end region 0.285 um wide and owned by its one gate. The perimeter runs round the region.
 INNER = {"area": 0.28 * 2 / 2, "perimeter": 2 * (0.28 + 2) / 2}

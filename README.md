@@ -71,7 +71,7 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 
 The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
 
-The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2.
+The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `InverterPair` dataclass takes an nfet and a pfet `Mos` of one kit and `gates` as `joined` or `split`. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2.
 
 The resistance in the table comes from the ngspice run of `tests/test_resistor.py` at tt and 27 °C, which holds it within 15 % of the kit's figures by hand (230 Ω per µm plus 255 Ω for the heads of a 1.41 µm res_high_po segment, 2000 Ω per square plus 404 Ω for a 0.69 µm res_xhigh_po one). The capacitance in the table is the kit's typical 2.0 fF/µm² and 0.19 fF/µm on each unit's plate, 25 nm smaller than drawn as the model takes it, and `tests/test_mim.py` holds the netlists to that hand value in an ngspice AC run. `mim_dcblock` takes 31,910 µm² in the sign-off run's area figure. It stays in the library as the test of a large single capacitor, although the LNA now couples each input path through a capacitor of its own.
 
