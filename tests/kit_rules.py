@@ -96,52 +96,45 @@ def read_text(path):
     return path.read_text()
 
 
-def strip_comment(line):
-    """The line up to a # outside quotes."""
-    quote = None
-    for index, char in enumerate(line):
-        if quote:
-            if char == quote:
-                quote = None
-        elif char in "\"'":
-            quote = char
-        elif char == "#":
-            return line[:index]
-    return line
-
-
-def closing(text, start):
-    """Index of the bracket that closes the one at `start`, skipping quoted text."""
+def unquoted(text, start=0):
+    """(index, char, bracket depth) of every character from `start` outside quoted text."""
     depth, quote = 0, None
     for index in range(start, len(text)):
         char = text[index]
         if quote:
             if char == quote:
                 quote = None
-        elif char in "\"'":
+            continue
+        if char in "\"'":
             quote = char
-        elif char in "([{":
+            continue
+        if char in "([{":
             depth += 1
         elif char in ")]}":
             depth -= 1
-            if depth == 0:
-                return index
+        yield index, char, depth
+
+
+def strip_comment(line):
+    """The line up to a # outside quotes."""
+    for index, char, _ in unquoted(line):
+        if char == "#":
+            return line[:index]
+    return line
+
+
+def closing(text, start):
+    """Index of the bracket that closes the one at `start`, skipping quoted text."""
+    for index, char, depth in unquoted(text, start):
+        if char in ")]}" and depth == 0:
+            return index
     return None
 
 
 def split_arguments(text):
-    parts, depth, quote, start = [], 0, None, 0
-    for index, char in enumerate(text):
-        if quote:
-            if char == quote:
-                quote = None
-        elif char in "\"'":
-            quote = char
-        elif char in "([{":
-            depth += 1
-        elif char in ")]}":
-            depth -= 1
-        elif char == "," and depth == 0:
+    parts, start = [], 0
+    for index, char, depth in unquoted(text):
+        if char == "," and depth == 0:
             parts.append(text[start:index].strip())
             start = index + 1
     parts.append(text[start:].strip())
