@@ -8,7 +8,7 @@ VIEWS := gds spice lef
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views check test signoff update-views sweep clean
+.PHONY: all venv views check test check-rings signoff update-views sweep clean
 
 all: venv views
 
@@ -34,10 +34,14 @@ update-views: views
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
 
-check: test signoff
+check: test check-rings signoff
 
 test: all
 	$(PY) -m pytest -q
+
+# our own guard-ring check on the built GDS
+check-rings: all
+	$(PY) -m islib.checks.rings build/gds
 
 signoff: all
 	signoff run signoff/lna.toml

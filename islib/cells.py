@@ -1,11 +1,12 @@
 """The library's test cells, each a dataclass with its generator and writers."""
 
-from islib import inverter, lef, mim, mirror, mos, resistor, spice
+from islib import inverter, lef, mim, mirror, mos, resistor, ring, spice
 from islib.inverter import InverterPair
 from islib.mim import MimArray
 from islib.mirror import Mirror
 from islib.mos import Mos
 from islib.resistor import ResistorArray
+from islib.ring import GuardedMos
 
 CELLS = {
     "mos_n": Mos("nfet_01v8", w=2, l=0.15, fingers=8),
@@ -24,11 +25,15 @@ CELLS = {
     "res_bias": ResistorArray("res_xhigh_po", w=0.69, l=3.3, segments=(2,)),
     "mim_array": MimArray(w=10, l=10, units=(2, 2)),
     "mim_dcblock": MimArray(w=22.2, l=22.2, units=(60,), ring=False),
+    "ring_ptap": GuardedMos(Mos("nfet_01v8", w=2, l=0.15, fingers=4), "ptap"),
+    "ring_ntap": GuardedMos(Mos("pfet_01v8", w=2, l=0.15, fingers=4), "ntap"),
+    "ring_dnw": GuardedMos(Mos("nfet_01v8", w=2, l=0.15, fingers=4), "dnw"),
 }
 
 
 DRAW = {Mos: mos.draw, Mirror: mirror.draw, InverterPair: inverter.draw,
-        ResistorArray: resistor.draw, MimArray: mim.draw}
+        ResistorArray: resistor.draw, MimArray: mim.draw,
+        GuardedMos: ring.draw_guarded}
 
 
 def ports(name):

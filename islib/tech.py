@@ -9,6 +9,7 @@ DBU = 0.001
 
 # GDS layer and datatype
 LAYERS = {
+    "dnwell": (64, 18),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
@@ -18,6 +19,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "li": (67, 20),
+    "li_label": (67, 5),
     "mcon": (67, 44),
     "met1": (68, 20),
     "met1_label": (68, 5),
@@ -51,6 +53,10 @@ RULES = {
     "difftap.3": 0.27,    # diff and tap spacing
     "difftap.8": 0.18,    # nwell enclosure of pdiff
     "difftap.10": 0.18,   # nwell enclosure of ntap
+    "difftap.11": 0.13,   # ptap spacing to nwell
+    "nwell.1": 0.84,      # nwell width
+    "nwell.5a": 0.40,     # nwell enclosure of dnwell, outside it, periphery rules only
+    "nwell.6": 1.03,      # dnwell enclosure of a hole in the nwell
     "poly.2": 0.21,       # poly spacing
     "poly.8": 0.13,       # gate endcap
     "npc.4": 0.09,        # npc spacing to gate, periphery rules only

@@ -19,6 +19,8 @@ def magic_deck_path(kit=KIT):
 KLAYOUT = {
     "difftap.3": ("difftap.3",),
     "poly.2": ("poly.2",),
+    "nwell.1": ("nwell.1",),
+    "nwell.6": ("nwell.6",),
     "npc.2": ("npc.2",),
     "n/psd.1": ("nsdm.2", "psdm.2"),
     "licon.1": ("licon.3",),
@@ -63,6 +65,7 @@ MAGIC = {
     "difftap.2": ("diff/tap.2", "edge4way *poly allfetsstd "),
     "difftap.8": ("diff/tap.8", None),
     "difftap.10": ("diff/tap.10", None),
+    "difftap.11": ("diff/tap.11", "spacing *psd "),
     "poly.8": ("poly.8", "overhang *poly allfetsstd,allfetsspecial "),
     "licon.5a": ("licon.5a", None),
     "licon.5c": ("licon.5c", None),
@@ -78,7 +81,7 @@ MAGIC = {
 }
 
 # Stated by neither deck, so the values rest on the periphery rules alone
-DOCUMENT = {"npc.4", "n/psd.5a", "n/psd.5b", "n/psd.7", "licon.9", "licon.15",
+DOCUMENT = {"nwell.5a", "npc.4", "n/psd.5a", "n/psd.5b", "n/psd.7", "licon.9", "licon.15",
             "licon.1c", "licon.2c", "rpm.3", "rpm.4", "rpm.5"}
 
 # Cut sizes are exact, so a larger one is no safer

@@ -14,13 +14,15 @@ The poly-resistor array puts segments of one width and length side by side in on
 
 A MiM capacitor is built from cap_mim_m3_1 units, each a capm plate over met3 whose top is contacted to met4 through via3 at a 1 µm pitch. A single capacitor puts all its units on one met3 plate under one met4 sheet, 0.84 µm apart (capm.2a), in the grid of rows and columns nearest to a square. A matched pair takes its row from `islib.placement` in common centroid, so 2:2 becomes `D B A A B D`, and a row of dummies above and below closes the ring. Each unit of a pair sits on a plate of its own, 2 µm from its neighbours, so that every plate stays 1.5 µm from any other capm (capm.11 as Magic checks it asks 1.34 µm). The channel above the row carries A's top plate on met4 and B's bottom plate on met2, and the channel below carries the other two. A bottom plate reaches its bus through a row of via2 in the plate's margin. The dummies' plates are joined into one met3 ring on VSS, and every dummy's top plate is tied down to it by via3 on its outer side, so each dummy is a shorted capacitor. The netlist puts the top plate first, which is the order that Magic extracts.
 
+A guard ring is a closed tap band round a box, with tap, li and met1 drawn as one band and one row of licons and mcons along its centre line. The contacts are spread evenly along each side, no further apart than the ring's stated pitch and never closer than the mcon pitch (0.36 µm). A contact in a corner would fail licon.7 and li.5, so each side ends 0.36 µm before its last corner and starts at least 0.06 µm past its first (on a 0.29 µm ring, for licon.7), which keeps ct.2 between the two contacts at a corner. Where no even spread of a side fits between the two pitches, its first contact moves on from the corner by as much as the corner's gap allows. A `ptap` ring sits under psdm and an `ntap` ring under nsdm inside an n-well band at least 0.84 µm wide (nwell.1). A `dnw` ring draws the deep n-well under the whole box, an n-well band across its edge (1.03 µm inside and 0.40 µm outside, nwell.6 and nwell.5a) with an ntap ring on its net, and a ptap ring 0.13 µm inside the n-well (difftap.11) on the isolated p-well's own net. The ring cells put a MOS array inside each kind, 0.505 µm clear of the ring's hole so that the implants of one type keep their spacing, and join the array's body rail to the ring on met1. In `ring_ntap` one n-well covers the pfet and its ring. In `ring_dnw` the nfet's body is its source, S, which is also the net of the inner ptap ring, and the n-well ring is on VDD. Extraction gives a dummy whose diffusion and gate are all on S the whole diffusion of S, as it does for a mirror's rail, so the extracted junction area of S in `ring_dnw` reads high.
+
 The netlist lists every finger as its own kit device in drawing order, dummies included, with the diffusion area and perimeter that each finger shares. A perimeter runs round its whole region, gate edge included, because the kit's models set `permod = 1` and subtract the gate width themselves. The dummies' outer diffusion is on the body rather than on the finger's net because Magic gives a device whose source and drain are one net the whole net's diffusion on top of every other device's share, which would inflate that net's capacitance in the extracted netlist.
 
 ## Set-up
 
 ```
 make          # virtual environment, GDS, netlists and LEF
-make check    # pytest, then the whole sign-off run
+make check    # pytest, the ring check, then the whole sign-off run
 ```
 
 `make update-views` replaces the committed netlists and LEF in `cells/` and `lef/` with freshly built ones. Commit them with the generator change that made them, because the sign-off run holds the committed views to the built ones.
@@ -69,9 +71,15 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `mim_array` | a matched pair, 2 units each | 10 × 10 µm | `D B A A B D` in a ring of 14 dummies | 0.41 pF each |
 | `mim_dcblock` | one capacitor of 60 units | 22.2 × 22.2 µm | 6 rows of 10 on one plate | 60.0 pF |
 
-The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+| Cell | Ring | Inside | Nets | Tap rings | Size |
+|---|---|---|---|---|---|
+| `ring_ptap` | ptap | nfet, 4 fingers of 2 µm, L 0.15 µm | body and ring on VSS | 40 contacts on VSS | 4.96 × 5.91 µm |
+| `ring_ntap` | ntap | pfet, 4 fingers of 2 µm, L 0.15 µm, in the ring's n-well | body and ring on VDD | 42 contacts on VDD | 5.37 × 6.26 µm |
+| `ring_dnw` | dnw | nfet, 4 fingers of 2 µm, L 0.15 µm, in the isolated p-well | body on S, n-well ring on VDD | 40 contacts on S, 56 on VDD | 7.83 × 8.72 µm |
 
-The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `InverterPair` dataclass takes an nfet and a pfet `Mos` of one kit and `gates` as `joined` or `split`. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2.
+The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. The ring cells have D, G and S on the array's met1 straps inside the ring, and the ring's net on met1 in the middle of its lower side. Every ring is 0.29 µm wide with a pitch of 0.5 µm. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+
+The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `InverterPair` dataclass takes an nfet and a pfet `Mos` of one kit and `gates` as `joined` or `split`. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2. The `Ring` dataclass takes a kind (`ptap`, `ntap` or `dnw`), the inner box in µm (1 to 1000 µm a side), a width of 0.29 to 1.0 µm in steps of 10 nm (which keeps the centre line on the grid), a pitch of 0.5 to 2.0 µm, the net, and for `dnw` the body net of the p-well. Under a pitch of 0.5 µm some side lengths take no even spread of contacts between the mcon pitch and the stated pitch, and `tests/test_ring_params.py` runs every side length on the grid up to 12 µm at 0.5 µm and beside it. The `GuardedMos` dataclass takes a `Mos` and the kind of ring, an nfet for `ptap` and `dnw` and a pfet for `ntap`, and the ring's width and pitch.
 
 The resistance in the table comes from the ngspice run of `tests/test_resistor.py` at tt and 27 °C, which holds it within 15 % of the kit's figures by hand (230 Ω per µm plus 255 Ω for the heads of a 1.41 µm res_high_po segment, 2000 Ω per square plus 404 Ω for a 0.69 µm res_xhigh_po one). The capacitance in the table is the kit's typical 2.0 fF/µm² and 0.19 fF/µm on each unit's plate, 25 nm smaller than drawn as the model takes it, and `tests/test_mim.py` holds the netlists to that hand value in an ngspice AC run. `mim_dcblock` takes 31,910 µm² in the sign-off run's area figure. It stays in the library as the test of a large single capacitor, although the LNA now couples each input path through a capacitor of its own.
 
@@ -92,6 +100,10 @@ The ratio must hold within ±8 % of B/A everywhere in the window. At ff_hot a bi
 
 The null bench's sweep to four times IB2 will push VG2 above 1.4 V, outside this window, where a unit of `mirror_p`'s size falls 10 to 18 % at 1.6 V in an exploratory run. The LNA's PMOS mirror must therefore run at a lower current density than `mirror_p`, as the plan asks.
 
+## Guard-ring check
+
+`make check-rings`, which `make check` runs after pytest, reads every built GDS of a cell that states rings and checks each ring with klayout.db (`islib/checks/rings.py`). The tap must cover the whole stated band and be one shape with a hole, under its implant (and in n-well for an ntap). Licons on the tap under li and mcons under li and met1 must leave no gap along the centre line wider than the stated pitch, and the ring's net must reach a label of its own name through the metal stack. For `dnw` the deep n-well must cover the box inside the ntap ring, and the n-well must be closed round the p-well. The check's own table names the instance groups that must sit inside a ring that passes: the LNA's core (M1, M2, M3 and R_F) and its bias mirror (MB), found by the names of the instances' cells. Until the LNA exists the groups are checked only on the test layouts of `tests/test_rings.py` (`tests/cases/ring_layouts.py`), and `signoff/pending` keeps that open. A file that is not a readable GDS, a missing file, a group member that is not in the layout and a cell with nothing stated all fail.
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of the sign-off run applies a `[[fault]]` entry's patch to a copy of the project, rebuilds the GDS there and expects the named check to fail. A fault that guards one of our own tests is applied by that test, which runs the guarding cases on the copy in a subprocess.
@@ -99,6 +111,7 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 | Fault | Patch | Caught by |
 |---|---|---|
 | `mim_spacing_cut` | draws the units of a single MiM capacitor 0.80 µm apart, 40 nm under capm.2a | drc, as capm.2a on `mim_dcblock` |
+| `ring_gap` | leaves out the right-hand side of every band that a guard ring draws | `make check-rings`, whose message names the gap in each ring cell |
 | `licon_space_raised` | raises licon.2 in `islib/tech.py` from 0.17 to 0.19 µm | `tests/test_rules.py`, as licon.2 against the KLayout deck and as short licon columns in `tests/test_mos_layout.py` |
 
 ## Rule values
