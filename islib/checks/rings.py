@@ -10,7 +10,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from islib.tech import LAYERS
+from islib.draw import rule
+from islib.tech import DBU, LAYERS
 
 # Instances that must sit inside a guard ring, by the name of their cell in the layout
 GROUPS = {
@@ -20,10 +21,12 @@ GROUPS = {
     },
 }
 
-# Layers joined from the tap up to met4, and the label layer of each metal
-STACK = ("tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
-LABELS = {"li": LAYERS["li_label"], "met1": LAYERS["met1_label"], "met2": LAYERS["met2_label"],
-          "met3": LAYERS["met3_label"], "met4": LAYERS["met4_label"]}
+# Metal joined from li up to met4, and the text layers of each metal. The tap is left out,
+# so that a ring counts as tied only through metal, and a ptap never joins a butted ntap.
+STACK = ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
+LABELS = {"li": [LAYERS["li_label"], (67, 16)]}
+LABELS.update({metal: [LAYERS[f"{metal}_label"], LAYERS[f"{metal}_pin"]] for metal in ("met1", "met2", "met3", "met4")})
+GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class LayoutError(Exception):
@@ -43,6 +46,10 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such file")
+    # KLayout reads any format it recognises, whatever the options say
+    with path.open("rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise LayoutError(f"{path}: not a readable GDS (no GDS header at its start)")
     layout = kdb.Layout()
     try:
         options = kdb.LoadLayoutOptions()
@@ -51,6 +58,8 @@ def read(path):
         layout.read(str(path), options)
     except RuntimeError as error:
         raise LayoutError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    if abs(layout.dbu - DBU) > 1e-9:
+        raise LayoutError(f"{path}: database unit of {layout.dbu * 1000:g} nm, where {DBU * 1000:g} nm is needed")
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LayoutError(f"{path}: {len(tops)} top cells, where one is needed")
@@ -64,7 +73,7 @@ class Shapes:
         self.layout = layout
         self.top = top
         self.region = {}
-        for name in STACK + ("psdm", "nsdm", "nwell", "dnwell"):
+        for name in STACK + ("tap", "licon", "psdm", "nsdm", "nwell", "dnwell"):
             index = layout.find_layer(*LAYERS[name])
             self.region[name] = kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
             self.region[name].merge()
@@ -77,19 +86,18 @@ class Shapes:
             self.nets.connect(layers[lower], layers[cut])
             self.nets.connect(layers[cut], layers[upper])
         self.labels = []
-        for metal, (layer, datatype) in LABELS.items():
-            text_layer = self.nets.make_text_layer(layout.layer(layer, datatype), f"{metal}_label")
-            self.nets.connect(layers[metal], text_layer)
-            index = layout.find_layer(layer, datatype)
-            if index is None:
-                continue
-            iterator = top.begin_shapes_rec(index)
-            while not iterator.at_end():
-                shape = iterator.shape()
-                if shape.is_text():
-                    text = shape.text.transformed(iterator.trans())
-                    self.labels.append((text.string, metal, text.trans.disp))
-                iterator.next()
+        for metal, text_layers in LABELS.items():
+            for layer, datatype in text_layers:
+                index = layout.find_layer(layer, datatype)
+                if index is None:
+                    continue
+                iterator = top.begin_shapes_rec(index)
+                while not iterator.at_end():
+                    shape = iterator.shape()
+                    if shape.is_text():
+                        text = shape.text.transformed(iterator.trans())
+                        self.labels.append((text.string, metal, text.trans.disp))
+                    iterator.next()
         self.layers = layers
         self.nets.extract_netlist()
 
@@ -178,8 +186,13 @@ def check_tap_ring(shapes, ring, pitch, name):
     implant = "psdm" if ring.tap == "ptap" else "nsdm"
     if not (area - shapes.region[implant]).is_empty():
         problems.append(f"{label}: part of the tap is not under {implant}")
+    other = "nsdm" if ring.tap == "ptap" else "psdm"
+    if not (area & shapes.region[other]).is_empty():
+        problems.append(f"{label}: part of the tap is also under {other}")
     if ring.tap == "ntap" and not (area - shapes.region["nwell"]).is_empty():
         problems.append(f"{label}: part of the tap is not in nwell")
+    if ring.tap == "ptap" and not (area & shapes.region["nwell"]).is_empty():
+        problems.append(f"{label}: part of the tap is in nwell")
 
     # contacts along the whole length, each with the layers that carry it to met1
     loop = perimeter(ring)
@@ -193,13 +206,18 @@ def check_tap_ring(shapes, ring, pitch, name):
             problems.append(f"{label}: {cut}s {_um(gap)} um apart from ({_um(x)}, {_um(y)}), "
                             f"over the stated pitch of {_um(pitch)} um")
 
-    # tied to a label of its own net
-    x, y = ring.centre_line()[0]
-    net = shapes.net_at("tap", kdb.Point(x, y))
-    names = sorted({text for text, on in shapes.label_nets() if on == net and net is not None})
+    # every contact on one piece of metal, which carries its own label and no other
+    nets = {shapes.net_at("li", polygon.bbox().center()) for polygon in licons.each()}
+    nets |= {shapes.net_at("met1", polygon.bbox().center()) for polygon in mcons.each()}
+    if len(nets) > 1:
+        problems.append(f"{label}: its contacts land on {len(nets)} pieces of metal that metal does not join")
+    names = sorted({text for text, on in shapes.label_nets() if on in nets and on is not None})
     if ring.net not in names:
         found = f"its net carries {', '.join(names)}" if names else "its net carries no label"
         problems.append(f"{label} is not tied to a {ring.net} label; {found}")
+    elif names != [ring.net]:
+        others = ", ".join(text for text in names if text != ring.net)
+        problems.append(f"{label} is shorted to {others}")
     return problems
 
 
@@ -220,15 +238,28 @@ def check_dnw(shapes, ring, name):
                  and (hole & kdb.Region(polygon)).is_empty() for polygon in nwell.each())
     if not closed:
         problems.append(f"{name}: dnw ring on {ring.net}: the n-well is not a closed ring round the p-well")
+    if problems:
+        return problems
+
+    # the n-well ring straddles the deep n-well's edge
+    deep = shapes.region["dnwell"].interacting(well)
+    if not ((deep.sized(rule("nwell.5a")) - deep) - shapes.region["nwell"]).is_empty():
+        problems.append(f"{name}: dnw ring on {ring.net}: the n-well does not reach nwell.5a beyond the deep n-well")
+    opening = (kdb.Region(kdb.Box(*ntap.outer())) - shapes.region["nwell"]).interacting(hole)
+    if not (opening.sized(rule("nwell.6")) - shapes.region["dnwell"]).is_empty():
+        problems.append(f"{name}: dnw ring on {ring.net}: the deep n-well does not reach nwell.6 beyond the n-well's hole")
     return problems
 
 
 def group_boxes(layout, top):
-    """The box of every instance in the top cell, by its cell's name."""
+    """The box of every instance at any depth below the top cell, by its cell's name."""
     boxes = {}
-    for instance in top.each_inst():
-        cell = layout.cell(instance.cell_index)
-        boxes.setdefault(cell.name, []).append(instance.bbox())
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        cell = iterator.inst_cell()
+        box = cell.bbox().transformed(iterator.trans() * iterator.inst_trans())
+        boxes.setdefault(cell.name, []).append(box)
+        iterator.next()
     return boxes
 
 
@@ -239,13 +270,19 @@ def check_groups(boxes, holes, groups, name):
     """
     problems = []
     for group, members in groups.items():
-        for member in members:
+        if isinstance(members, str) or not all(isinstance(member, str) for member in members):
+            problems.append(f"{name}: {group} group: {members!r} is not a tuple of cell names")
+            continue
+        for member in dict.fromkeys(members):
             if member not in boxes:
                 problems.append(f"{name}: {group} group: {member} is not in the layout")
                 continue
             for box in boxes[member]:
-                around = [passed for hole, passed in holes if kdb.Box(*hole).contains(box.p1)
-                          and kdb.Box(*hole).contains(box.p2)]
+                if box.empty():
+                    problems.append(f"{name}: {group} group: {member} has no shapes, so where it sits is unknown")
+                    continue
+                around = [passed for hole, passed, tap in holes if kdb.Box(*hole).contains(box.p1)
+                          and kdb.Box(*hole).contains(box.p2) and (tap & kdb.Region(box)).is_empty()]
                 if not around:
                     problems.append(f"{name}: {group} group: {member} at {_where(box)} is not inside a guard ring")
                 elif not any(around):
@@ -274,7 +311,8 @@ def check(path, rings, groups=None, name=None):
             found += check_tap_ring(shapes, tap, round(ring.pitch * 1000), name)
         if ring.kind == "dnw":
             found += check_dnw(shapes, ring, name)
-        holes.append((ring.taps()[0].inner, not found))
+        inner = ring.taps()[0]
+        holes.append((inner.inner, not found, shapes.region["tap"].interacting(band(inner.inner, inner.outer()))))
         problems += found
     if groups:
         problems += check_groups(boxes, holes, groups, name)
