@@ -10,6 +10,7 @@ from islib.mim import MimArray
 from islib.mirror import Mirror
 from islib.mos import Mos
 from islib.resistor import ResistorArray
+from islib.ring import GuardedMos
 
 CASES = {
     "sweep_n_min": Mos("nfet_01v8", w=0.42, l=0.15, fingers=1),
@@ -54,6 +55,17 @@ CASES = {
     "sweep_mim_single_min": MimArray(w=2, l=2, units=(1,), ring=False),
     "sweep_mim_single_odd": MimArray(w=30, l=2.005, units=(7,), ring=False),
     "sweep_mim_single_64": MimArray(w=4, l=4, units=(64,), ring=False),
+    "sweep_ring_ptap_min": GuardedMos(Mos("nfet_01v8", w=0.42, l=0.15, fingers=1), "ptap", width=0.29, pitch=0.5),
+    "sweep_ring_ptap_w041": GuardedMos(Mos("nfet_01v8", w=1, l=0.15, fingers=2), "ptap", width=0.41, pitch=0.5),
+    "sweep_ring_ptap_f40": GuardedMos(Mos("nfet_01v8", w=0.42, l=0.15, fingers=40), "ptap", width=0.29,
+                                      pitch=0.505),
+    "sweep_ring_ntap_w100": GuardedMos(Mos("pfet_01v8", w=2, l=0.15, fingers=4), "ntap", width=1.0, pitch=0.5),
+    "sweep_ring_ntap_sparse": GuardedMos(Mos("pfet_01v8", w=1, l=0.15, fingers=2), "ntap", width=0.29, pitch=2.0),
+    "sweep_ring_ntap_dummies4": GuardedMos(Mos("pfet_01v8", w=1, l=0.5, fingers=3, dummies=4), "ntap", width=0.5,
+                                           pitch=0.77),
+    "sweep_ring_dnw_w030": GuardedMos(Mos("nfet_01v8", w=1, l=0.18, fingers=3), "dnw", width=0.3, pitch=0.505),
+    "sweep_ring_dnw_f1": GuardedMos(Mos("nfet_01v8", w=10, l=0.15, fingers=1), "dnw", width=0.29, pitch=0.5),
+    "sweep_ring_dnw_wide": GuardedMos(Mos("nfet_01v8", w=10, l=20, fingers=2), "dnw", width=1.0, pitch=2.0),
 }
 
 

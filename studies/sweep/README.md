@@ -1,6 +1,6 @@
 # Sweep of the cell limits
 
-The cells in sign-off show only a few points inside the limits of each dataclass. This study draws nine more MOS arrays, six mirrors, six inverter pairs, six resistor arrays and six MiM arrays at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
+The cells in sign-off show only a few points inside the limits of each dataclass. This study draws nine more MOS arrays, six mirrors, six inverter pairs, six resistor arrays, six MiM arrays and nine MOS arrays in guard rings at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
 
 | Cell | Device | W (µm) | L (µm) | Fingers | Multiplier | Dummies per end |
 |---|---|---|---|---|---|---|
@@ -50,9 +50,21 @@ The cells in sign-off show only a few points inside the limits of each dataclass
 | sweep_mim_single_odd | 30 × 2.005 | 7 | no |
 | sweep_mim_single_64 | 4 × 4 | 64 | no |
 
+| Guarded MOS | Ring | Width (µm) | Pitch (µm) | Inside | Why |
+|---|---|---|---|---|---|
+| sweep_ring_ptap_min | ptap | 0.29 | 0.5 | nfet 0.42 × 1, L 0.15 | smallest array, narrowest ring, least pitch |
+| sweep_ring_ptap_w041 | ptap | 0.41 | 0.5 | nfet 1 × 2, L 0.15 | narrowest ring whose contacts sit on the corners |
+| sweep_ring_ptap_f40 | ptap | 0.29 | 0.505 | nfet 0.42 × 40, L 0.15 | long flat array |
+| sweep_ring_ntap_w100 | ntap | 1.0 | 0.5 | pfet 2 × 4, L 0.15 | widest ring at the least pitch |
+| sweep_ring_ntap_sparse | ntap | 0.29 | 2.0 | pfet 1 × 2, L 0.15 | widest pitch |
+| sweep_ring_ntap_dummies4 | ntap | 0.5 | 0.77 | pfet 1 × 3, L 0.5, 4 dummies | most dummies |
+| sweep_ring_dnw_w030 | dnw | 0.30 | 0.505 | nfet 1 × 3, L 0.18 | contacts 0.055 µm past each corner |
+| sweep_ring_dnw_f1 | dnw | 0.29 | 0.5 | nfet 10 × 1, L 0.15 | tall narrow array |
+| sweep_ring_dnw_wide | dnw | 1.0 | 2.0 | nfet 10 × 2, L 20 | widest ring and pitch round the largest finger |
+
 ## Result
 
-In the `make sweep` run on commit 17c2bcb, all 33 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. That commit carries the fuller MOS contact columns, the split-gate inverters, the symmetric interdigitated mirrors and the resistor heads wired alike. The 29 cells before them had passed on commit 73194ac. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
+In the `make sweep` run on commit 17c2bcb, all 33 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. That commit carries the fuller MOS contact columns, the split-gate inverters, the symmetric interdigitated mirrors and the resistor heads wired alike. The 29 cells before them had passed on commit 73194ac. The nine ring cells were added later and passed DRC and LVS in a sign-off run of those nine alone (`signoff run ... --only drc,lvs` on commit 90b6fc7 with the cases added), and `islib.checks.rings` found no problem in any of them. In every ring the closest two contacts are 0.36 µm apart, measured square, and no gap along the centre line exceeds the stated pitch. The whole sweep of 42 cells has not been run together since. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
 
 Two earlier runs set the limits. A 30 µm pfet finger failed Magic's latch-up rule LU.3 (P-diff more than 15 µm from its N-tap), because the body tap runs along one side only, so the `Mos` dataclass stops at 10 µm per finger and wider devices take more fingers. A 0.36 µm nfet finger, where the kit's nfet model bins start, failed Magic's diff/tap.2 (transistor width under 0.42 µm), so the lower limit stays at 0.42 µm for both devices.
 
