@@ -108,3 +108,13 @@ def test_contacts_keep_spacing_and_pitch(width, pitch):
         corners = tap.centre_line()
         along = [min(abs(x - cx) + abs(y - cy) for cx, cy in corners) for x, y in centres]
         assert min(along) >= corner_offsets(tap.width)[0]
+
+
+def test_contact_count_by_hand():
+    """ring_ptap's hole is 4.13 x 5.075 um, so its centre line has sides of 4.42 and 5.365 um.
+    Less 0.06 um at the start and 0.36 um at the end, the spans of 4.0 and 4.945 um take 8 and
+    10 gaps of at most 0.5 um, which is 9 and 11 contacts a side and 40 in all."""
+    tap = cells.CELLS["ring_ptap"].rings()[0].taps()[0]
+    left, bottom, right, top = tap.inner
+    assert (right - left, top - bottom) == (4130, 5075)
+    assert len(contact_centres(tap, 500)) == 2 * 9 + 2 * 11

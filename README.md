@@ -77,6 +77,8 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `ring_ntap` | ntap | pfet, 4 fingers of 2 µm, L 0.15 µm, in the ring's n-well | body and ring on VDD | 42 contacts on VDD | 5.37 × 6.26 µm |
 | `ring_dnw` | dnw | nfet, 4 fingers of 2 µm, L 0.15 µm, in the isolated p-well | body on S, n-well ring on VDD | 40 contacts on S, 56 on VDD | 7.83 × 8.72 µm |
 
+The sizes come from the GDS built on commit 973d0d8 and the contact counts from `islib.ring.contact_centres` on the same commit. `tests/test_ring_params.py` counts the contacts of `ring_ptap` by hand (9 and 11 a side).
+
 The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. The ring cells have D, G and S on the array's met1 straps inside the ring, and the ring's net on met1 in the middle of its lower side. Every ring is 0.29 µm wide with a pitch of 0.5 µm. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
 
 The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `InverterPair` dataclass takes an nfet and a pfet `Mos` of one kit and `gates` as `joined` or `split`. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2. The `Ring` dataclass takes a kind (`ptap`, `ntap` or `dnw`), the inner box in µm (1 to 1000 µm a side), a width of 0.29 to 1.0 µm in steps of 10 nm (which keeps the centre line on the grid), a pitch of 0.5 to 2.0 µm, the net, and for `dnw` the body net of the p-well. Under a pitch of 0.5 µm some side lengths take no even spread of contacts between the mcon pitch and the stated pitch, and `tests/test_ring_params.py` runs every side length on the grid up to 12 µm at 0.5 µm and beside it. The `GuardedMos` dataclass takes a `Mos` and the kind of ring, an nfet for `ptap` and `dnw` and a pfet for `ntap`, and the ring's width and pitch.
