@@ -64,7 +64,7 @@ The cells in sign-off show only a few points inside the limits of each dataclass
 
 ## Result
 
-In the `make sweep` run on commit 17c2bcb, all 33 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. That commit carries the fuller MOS contact columns, the split-gate inverters, the symmetric interdigitated mirrors and the resistor heads wired alike. The 29 cells before them had passed on commit 73194ac. The nine ring cells were added later and passed DRC and LVS in a sign-off run of those nine alone (`signoff run ... --only drc,lvs` on commit 90b6fc7 with the cases added), and `islib.checks.rings` found no problem in any of them. In every ring the closest two contacts are 0.36 µm apart, measured square, and no gap along the centre line exceeds the stated pitch. The whole sweep of 42 cells has not been run together since. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
+In the `make sweep` run on commit 17c2bcb, all 33 cells passed DRC (the kit's KLayout deck and Magic's full rules) and LVS. That commit carries the fuller MOS contact columns, the split-gate inverters, the symmetric interdigitated mirrors and the resistor heads wired alike. The 29 cells before them had passed on commit 73194ac. The nine ring cells were added later and passed DRC and LVS in a sign-off run of those nine alone (`signoff run ... --only drc,lvs` on commit 90b6fc7 with the cases added), and `islib.checks.rings` found no problem in any of them. In every ring the closest two contacts are 0.36 µm apart, measured square, and no gap along the centre line exceeds the stated pitch. In the `make sweep` run on commit b0e0921 all 42 cells passed DRC and LVS together. `sweep_p_l0155` has a gate length of an odd number of grid steps, so its contacts cannot sit exactly on the finger centres.
 
 Two earlier runs set the limits. A 30 µm pfet finger failed Magic's latch-up rule LU.3 (P-diff more than 15 µm from its N-tap), because the body tap runs along one side only, so the `Mos` dataclass stops at 10 µm per finger and wider devices take more fingers. A 0.36 µm nfet finger, where the kit's nfet model bins start, failed Magic's diff/tap.2 (transistor width under 0.42 µm), so the lower limit stays at 0.42 µm for both devices.
 
