@@ -126,7 +126,7 @@ Every rule value in `islib/tech.py` is held to the kit's own decks at test time.
 
 | Path | Contents |
 |---|---|
-| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `cells.py` with the one list of cells |
+| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `cells.py` with the one list of cells, `checks/rings.py` with the guard-ring check, `measure/` with the measurements |
 | `cells/`, `lef/` | committed netlists and LEF, generated |
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
