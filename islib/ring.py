@@ -1,7 +1,7 @@
 """Guard rings: closed tap rings contacted up to met1, and the deep n-well with its rings."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import klayout.db as kdb
 
@@ -72,11 +72,10 @@ class Ring:
         check_choice("kind", self.kind, KINDS)
         if not isinstance(self.inner, tuple) or len(self.inner) != 4:
             raise ValueError(f"inner: {self.inner!r} is not a box (left, bottom, right, top)")
-        inner = tuple(tech.snap(value) if isinstance(value, (int, float)) and not isinstance(value, bool)
-                      else value for value in self.inner)
-        for value in inner:
-            if not isinstance(value, float) or not math.isfinite(value):
+        for value in self.inner:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"inner: {self.inner!r} holds {value!r}, which is not a length in um")
+        inner = tuple(tech.snap(value) for value in self.inner)
         left, bottom, right, top = inner
         for name, size in (("width", right - left), ("height", top - bottom)):
             if not INNER_RANGE[0] <= round(size, 4) <= INNER_RANGE[1]:
@@ -134,7 +133,8 @@ def _well_enclosure(width):
     return max(rule("difftap.10"), half_short)
 
 
-def _sides(ring: TapRing):
+def sides(ring: TapRing):
+    """Each side of the centre line as (start, end), anticlockwise from the lower left."""
     corners = ring.centre_line()
     return [(corners[index], corners[(index + 1) % 4]) for index in range(4)]
 
@@ -193,7 +193,7 @@ def side_offsets(length, width, pitch):
 def contact_centres(ring: TapRing, pitch):
     """Centre of every contact on the ring, anticlockwise from the lower left corner."""
     centres = []
-    for (x0, y0), (x1, y1) in _sides(ring):
+    for (x0, y0), (x1, y1) in sides(ring):
         length = abs(x1 - x0) + abs(y1 - y0)
         dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
         for offset in side_offsets(length, ring.width, pitch):
@@ -298,48 +298,41 @@ class GuardedMos:
         return Plan(plan.device, plan.w, plan.l, regions, gates, plan.labels, body=self.body,
                     source="S", straps=plan.straps)
 
-    def rings(self):
-        """The ring as the cell's GDS has it: round the array, with its outer box at the origin."""
-        array = Canvas("array")
-        draw_plan(array, self.plan())
-        box = array.bbox()
+    def ring_round(self, box):
+        """The ring round an array whose box (nm) is `box`, in the same coordinates."""
         gap = nm(tech.snap(CLEARANCE))
         inner = (box.left - gap, box.bottom - gap, box.right + gap, box.top + gap)
-        body = self.body if self.kind == "dnw" else ""
-        ring = Ring(self.kind, tuple(value / 1000 for value in inner), self.width, self.pitch,
-                    self.rail, body=body, kit=self.mos.kit)
-        left, bottom = ring.outer()[:2]
-        inner = (inner[0] - left, inner[1] - bottom, inner[2] - left, inner[3] - bottom)
-        return [Ring(self.kind, tuple(value / 1000 for value in inner), self.width, self.pitch,
-                     self.rail, body=body, kit=self.mos.kit)]
+        return Ring(self.kind, tuple(value / 1000 for value in inner), self.width, self.pitch, self.rail,
+                    body=self.body if self.kind == "dnw" else "", kit=self.mos.kit)
+
+    def rings(self):
+        """The ring as the cell's GDS has it, with its outer box at the origin."""
+        array = Canvas("array")
+        draw_plan(array, self.plan())
+        ring = self.ring_round(array.bbox())
+        left, bottom = (value / 1000 for value in ring.outer()[:2])
+        inner = (ring.inner[0] - left, ring.inner[1] - bottom, ring.inner[2] - left, ring.inner[3] - bottom)
+        return [replace(ring, inner=inner)]
 
 
 def draw_guarded(cell: GuardedMos, name: str) -> Canvas:
     canvas = Canvas(name)
-    ring = cell.rings()[0]
-    inner = tuple(nm(value) for value in ring.inner)
     terminals = draw_plan(canvas, cell.plan())
-
-    # array into the hole, where the rings put it
-    array = canvas.bbox()
-    gap = nm(tech.snap(CLEARANCE))
-    move = kdb.Trans(inner[0] + gap - array.left, inner[1] + gap - array.bottom)
-    canvas.cell.transform(move)
-    terminals = {net: (metal, box.transformed(move)) for net, (metal, box) in terminals.items()}
+    ring = cell.ring_round(canvas.bbox())
     bands = draw_ring(canvas, ring)
+    if (canvas.bbox().left, canvas.bbox().bottom) != ring.outer()[:2]:
+        raise ValueError(f"{name}: the ring is not the outermost shape")
 
     # one n-well for the pfet and its ring
     if cell.kind == "ntap":
-        canvas.box("nwell", *inner)
+        canvas.box("nwell", *(nm(value) for value in ring.inner))
 
     # body rail down to the ring that ties it
-    metal, rail = terminals[cell.body]
-    band_inner = bands[cell.body][0]
-    canvas.box("met1", rail.left, band_inner[1], rail.right, rail.bottom)
+    _, rail = terminals[cell.body]
+    canvas.box("met1", rail.left, bands[cell.body][0][1], rail.right, rail.bottom)
 
     for net in ("D", "G", "S"):
         canvas.port(net, *terminals[net])
     canvas.port(cell.rail, "met1", pin_box(bands[cell.rail], nm(ring.width)))
-    if canvas.bbox().left != 0 or canvas.bbox().bottom != 0:
-        raise ValueError(f"{name}: the ring is not the outermost shape")
+    canvas.move_to_origin()
     return canvas

@@ -12,7 +12,7 @@ from islib.resistor import ResistorArray, arrange, check_order
 from fields import assert_refused
 from geometry import region
 from resistor_checks import WiringError, check_equal_heads, check_vss_clear, metal_nets
-from spice_run import run, setting
+from spice_run import setting
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE / "cases"))
@@ -519,19 +519,6 @@ def test_study_keeps_a_foreign_folder(tmp_path):
 
 # simulation
 
-DECK = """resistance check of {name}
-.lib {lib} tt
-.include {netlist}
-.temp 27
-Xarray {nodes} 0 {name}
-{sources}
-.control
-op
-print {currents}
-.endc
-.end
-"""
-
 # Hand value of one segment, body plus both heads. The res_high_po figures are rsheet
 # (ohm per um of length) and rcon of sky130_fd_pr__res_high_po_1p41.model.spice; the
 # res_xhigh_po ones are 2000 ohm per square and rcon from sky130_fd_pr__res_xhigh_po__base.model.spice.
@@ -545,19 +532,12 @@ HAND = {
 def test_resistance_at_tt(tmp_path, name):
     """1 V across each resistor, B and VSS grounded, gives the hand value within 15 %."""
     cell = CELLS[name]
-    count = len(cell.segments)
-    deck = DECK.format(**setting(tmp_path, name),
-                       nodes=" ".join(f"a{number} 0" for number in range(1, count + 1)),
-                       sources="\n".join(f"V{number} a{number} 0 1" for number in range(1, count + 1)),
-                       currents=" ".join(f"i(V{number})" for number in range(1, count + 1)))
-    output = run(tmp_path, deck)
-    found = dict(re.findall(r"^i\(v(\d+)\) = (\S+)", output, re.MULTILINE))
-    assert len(found) == count, output
+    library = setting(tmp_path, name)["lib"]
+    ohms = wiring.simulate(tmp_path, name, cell, library)
     segment = HAND[(cell.device, cell.w)](cell.l)
-    for number, segments in enumerate(cell.segments, 1):
-        current = float(found[str(number)])
-        assert current < 0
-        assert -1 / current == pytest.approx(segments * segment, rel=0.15)
+    assert len(ohms) == len(cell.segments)
+    for resistance, segments in zip(ohms, cell.segments):
+        assert resistance == pytest.approx(segments * segment, rel=0.15)
 
 
 def test_netlist_lines():

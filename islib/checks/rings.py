@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from islib.draw import rule
+from islib.ring import sides
 from islib.tech import DBU, LAYERS
 
 # Instances that must sit inside a guard ring, by the name of their cell in the layout
@@ -117,11 +118,9 @@ def band(inner, outer):
 def loop_position(ring, point):
     """Distance along the ring's centre line, anticlockwise from its lower left corner, of
     the point on the line nearest `point`."""
-    corners = ring.centre_line()
     travelled = 0
     best = None
-    for index in range(4):
-        (x0, y0), (x1, y1) = corners[index], corners[(index + 1) % 4]
+    for (x0, y0), (x1, y1) in sides(ring):
         length = abs(x1 - x0) + abs(y1 - y0)
         if x0 == x1:
             along = min(max((point.y - y0) * (1 if y1 > y0 else -1), 0), length)
@@ -152,15 +151,13 @@ def perimeter(ring):
 
 
 def point_on_loop(ring, position):
-    corners = ring.centre_line()
-    for index in range(4):
-        (x0, y0), (x1, y1) = corners[index], corners[(index + 1) % 4]
+    for (x0, y0), (x1, y1) in sides(ring):
         length = abs(x1 - x0) + abs(y1 - y0)
         if position <= length:
             dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
             return x0 + dx * position, y0 + dy * position
         position -= length
-    return corners[0]
+    return ring.centre_line()[0]
 
 
 def check_tap_ring(shapes, ring, pitch, name):
