@@ -69,7 +69,7 @@ First review
      - Black's equation gives a derating of 3.08 from 90 °C to 125 °C, not 3.
      - minor
      - The router divides the electromigration limits by 3.1.
-     - Not written yet: a router test with a current just past a width step.
+     - ``tests/test_current.py`` reads the technology LEF's limits, divides them by 3.1 and steps each layer's width up by 10 nm just past a step (0.14 and 2.22 µm on met1), and it works 2 mA on met1 by hand to 2.22 µm. ``tests/test_route.py`` draws a met1 wire of 0.14 µm at exactly 0.14 × 2.8/3.1 mA and of 0.15 µm at 1e-4 mA more.
 
 Second review
 -------------

@@ -1,6 +1,7 @@
 """The library's test cells, each a dataclass with its generator and writers."""
 
-from islib import inverter, lef, mim, mirror, mos, resistor, ring, spice
+from islib import assembly, inverter, lef, mim, mirror, mos, resistor, ring, spice
+from islib.assembly import Assembly, Link, Part
 from islib.inverter import InverterPair
 from islib.mim import MimArray
 from islib.mirror import Mirror
@@ -30,10 +31,25 @@ CELLS = {
     "ring_dnw": GuardedMos(Mos("nfet_01v8", w=2, l=0.15, fingers=4), "dnw"),
 }
 
+# The router's test cell: IN is fed 0.4 mA, so OUT sinks 1.6 mA at the mirror's 1:4 ratio
+# and VSS returns 2.0 mA. R1 of res_ratio feeds IN from REF, and R2 and R3 are brought out.
+CELLS["route_demo"] = Assembly(
+    parts=(Part("MN", "mirror_n", CELLS["mirror_n"], (0, 0)),
+           Part("RES", "res_ratio", CELLS["res_ratio"], (22, 0))),
+    links=(Link("VSS", (("MN", "VSS"), ("RES", "VSS")), 2.0),
+           Link("IN", (("MN", "IN"), ("RES", "B1")), 0.4)),
+    port_pins=(("REF", "RES", "A1"), ("OUT", "MN", "OUT"), ("VSS", "MN", "VSS"),
+               ("A2", "RES", "A2"), ("B2", "RES", "B2"), ("A3", "RES", "A3"), ("B3", "RES", "B3")),
+)
+
+
+def _draw_assembly(cell, name):
+    return assembly.draw(cell, name, draw_cell)
+
 
 DRAW = {Mos: mos.draw, Mirror: mirror.draw, InverterPair: inverter.draw,
         ResistorArray: resistor.draw, MimArray: mim.draw,
-        GuardedMos: ring.draw_guarded}
+        GuardedMos: ring.draw_guarded, Assembly: _draw_assembly}
 
 
 def ports(name):

@@ -7,7 +7,8 @@ from islib.tech import DBU, GRID, LAYERS, RULES
 NM_GRID = round(GRID / DBU)
 
 # size and spacing rule of each cut layer
-CUTS = {"licon": ("licon.1", "licon.2"), "mcon": ("ct.1", "ct.2"), "via": ("via.1a", "via.2")}
+CUTS = {"licon": ("licon.1", "licon.2"), "mcon": ("ct.1", "ct.2"), "via": ("via.1a", "via.2"),
+        "via2": ("via2.1a", "via2.2"), "via3": ("via3.1", "via3.2")}
 
 
 def nm(value_um):
@@ -91,6 +92,20 @@ class Canvas:
             target = self.cell.shapes(self.layer(name))
             for shape in other.cell.shapes(index).each():
                 target.insert(shape, trans)
+
+    def instance(self, other, trans):
+        """Place another canvas's cell as a child instance, moved by `trans`, and return its pins there.
+
+        The child keeps its own cell name and labels, and one copy serves every instance of it.
+        """
+        name = other.cell.name
+        child = self.layout.cell(name)
+        if child is None:
+            child = self.layout.create_cell(name)
+            child.copy_tree(other.cell)
+        self.cell.insert(kdb.CellInstArray(child.cell_index(), trans))
+        return {pin: [(metal, box.transformed(trans)) for metal, box in shapes]
+                for pin, shapes in other.pins.items()}
 
     def region(self, layer):
         return kdb.Region(self.cell.begin_shapes_rec(self.layer(layer)))

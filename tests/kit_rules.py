@@ -30,25 +30,39 @@ KLAYOUT = {
     "li.5": ("li.5",),
     "ct.1": ("ct.1_a", "ct.1_b"),
     "ct.2": ("ct.2",),
+    "m1.1": ("m1.1",),
     "m1.2": ("m1.2",),
+    "m1.3b": ("m1.3ab",),
     "m1.4": ("791_m1.4",),
     "m1.5": ("m1.5",),
+    "m1.6": ("m1.6",),
     "via.1a": ("via.1a_a", "via.1a_b"),
     "via.2": ("via.2",),
     "via.4a": ("via.4a",),
     "via.5a": ("via.5a",),
+    "m2.1": ("m2.1",),
     "m2.2": ("m2.2",),
+    "m2.3b": ("m2.3ab",),
     "m2.4": ("m2.4",),
     "m2.5": ("m2.5",),
+    "m2.6": ("m2.6",),
     "via2.1a": ("via2.1a_a",),
     "via2.2": ("via2.2",),
     "via2.4": ("via2.4",),
     "via2.5": ("via2.5",),
+    "m3.1": ("m3.1",),
+    "m3.2": ("m3.2",),
+    "m3.3d": ("m3.3cd",),
     "m3.4": ("m3.4",),
+    "m3.6": ("m3.6",),
     "via3.1": ("via3.1_a",),
     "via3.2": ("via3.2",),
     "via3.4": ("via3.4",),
+    "via3.5": ("via3.5",),
+    "m4.1": ("m4.1",),
+    "m4.2": ("m4.2",),
     "m4.3": ("m4.3",),
+    "m4.4a": ("m4.4a",),
     "m4.5b": ("m4.5ab",),
     "capm.2a": ("capm.2a",),
     "capm.3": ("capm.3",),
@@ -76,6 +90,20 @@ MAGIC = {
     "licon.14": ("licon.14", None),
     "licon.1b": ("licon.1b + 2 * li.5", None),
     "poly.9": ("poly.9", None),
+    "m1.1": ("met1.1", None),
+    "m1.3b": ("met1.3b", None),
+    "m1.6": ("met1.6", None),
+    "m2.1": ("met2.1", None),
+    "m2.3b": ("met2.3b", None),
+    "m2.6": ("met2.6", None),
+    "m3.1": ("met3.1", None),
+    "m3.2": ("met3.2", None),
+    "m3.3d": ("met3.3d", None),
+    "m3.6": ("met3.6", None),
+    "via3.5": ("via3.5 - via3.4", None),
+    "m4.1": ("met4.1", None),
+    "m4.2": ("met4.2", None),
+    "m4.4a": ("met4.4a", None),
     "capm.8": ("capm.8 - via2.4", None),
     "capm.11": ("capm.11", None),
 }
@@ -148,7 +176,7 @@ def split_arguments(text):
 
 MEASURES = {"width": 1, "space": 1, "notch": 1, "isolated": 1,
             "enclosing": 2, "separation": 2, "overlap": 2, "enclosed": 2}
-MEASURE_CALL = re.compile(r"\.(" + "|".join(MEASURES) + r"|drc)\(")
+MEASURE_CALL = re.compile(r"\.(" + "|".join(MEASURES) + r"|drc|with_area)\(")
 NUMBER = re.compile(r"\d+(\.\d+)?")
 OPTION = re.compile(r"[A-Za-z_]\w*(\(.*\))?")
 GRID_STEP = re.compile(r"\d+\.dbu")
@@ -156,6 +184,24 @@ DRC_BOUND = re.compile(r"(width|length|space)\s*(<=|>=|==|<|>)\s*(.+)")
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=(?!=)\s*(.+)")
 OUTPUT = re.compile(r"\.output\(\s*([\"'])(.+?)\1")
 NAME = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
+AREA_RANGE = re.compile(r"(\S+?)\s*\.\.\.?\s*(\S+)")
+
+
+def least_area(inner):
+    """(bound, error) of a with_area selection, whose upper bound is the least area allowed.
+
+    The deck writes the range as 0..area or as the two arguments nil, area. A selection
+    that does not start at zero is some other rule, so it gives an error, not a value.
+    """
+    arguments = split_arguments(inner)
+    if len(arguments) == 1 and (bounds := AREA_RANGE.fullmatch(arguments[0])):
+        arguments = [bounds.group(1), bounds.group(2)]
+    if len(arguments) != 2:
+        return None, f"with_area({inner}) is not a range"
+    lower, upper = arguments
+    if lower != "nil" and not (NUMBER.fullmatch(lower) and float(lower) == 0):
+        return None, f"with_area({inner}) does not start at zero"
+    return upper, None
 
 
 def statements(text):
@@ -177,7 +223,7 @@ def measured(expression):
     """(values, errors) of the measurement calls in an expression, outside their arguments.
 
     A call measured in database units (1.dbu) finds corners or edges for a rule stated
-    elsewhere, so it gives no value.
+    elsewhere, so it gives no value. An area comes from with_area, in um2.
     """
     values, errors, position = [], [], 0
     while match := MEASURE_CALL.search(expression, position):
@@ -193,6 +239,11 @@ def measured(expression):
             if not bound:
                 continue
             candidate = bound.group(3).strip()
+        elif method == "with_area":
+            candidate, error = least_area(inner)
+            if error:
+                errors.append(error)
+                continue
         else:
             arguments = split_arguments(inner)[MEASURES[method] - 1:]
             candidates = [argument for argument in arguments
@@ -262,9 +313,14 @@ class KlayoutDeck:
 TAG = re.compile(r"\(([^()]*)\)\s*\"?\s*$")
 TERM = re.compile(r"\s*([+-])\s*(?:(\d+)\s*\*\s*)?([\w./]+)")
 
+# Statements with two numbers, and which of them is the rule. An area (in the deck's units
+# squared) comes before its horizon, and widespacing gives the width that makes a feature
+# wide before its spacing.
+PAIRED = {"area": 0, "widespacing": 1}
+
 
 class MagicDeck:
-    """Values of the statements in the drc section of Magic's tech file, in um."""
+    """Values of the statements in the drc section of Magic's tech file, in um or um2."""
 
     def __init__(self, path):
         self.path = Path(path)
@@ -297,7 +353,8 @@ class MagicDeck:
         self.statements = lines
         self.unit = cif_scale / drc_scale / 1000
 
-    def raw(self, tag, prefix=None):
+    def stated(self, tag, prefix=None):
+        """(number in the deck's units, whether it is an area) of the statements with a tag."""
         values, errors = set(), []
         for line in self.statements:
             found = TAG.search(line)
@@ -306,9 +363,12 @@ class MagicDeck:
             if prefix and not line.startswith(prefix):
                 continue
             body = line[:line.index('"')] if '"' in line else line
-            numbers = [word for word in body.split()[1:] if word.isdigit()]
-            if numbers:
-                values.add(int(numbers[0]))
+            keyword, *words = body.split()
+            numbers = [int(word) for word in words if word.isdigit()]
+            if keyword in PAIRED and len(numbers) == 2:
+                values.add((numbers[PAIRED[keyword]], keyword == "area"))
+            elif keyword not in PAIRED and numbers:
+                values.add((numbers[0], False))
             else:
                 errors.append(line)
         where = f"{self.path}: {tag}" + (f" in {prefix.strip()!r}" if prefix else "")
@@ -316,13 +376,21 @@ class MagicDeck:
             raise DeckError(f"{where}: no value in {errors[0]!r}")
         if not values:
             raise DeckError(f"{where}: not stated")
+        if len({area for _, area in values}) > 1:
+            raise DeckError(f"{where}: stated both as an area and as a length")
         if len(values) > 1:
-            raise DeckError(f"{where}: stated as {sorted(values)}")
-        return values.pop() * self.unit
+            raise DeckError(f"{where}: stated as {sorted(number for number, _ in values)}")
+        return values.pop()
+
+    def raw(self, tag, prefix=None):
+        number, area = self.stated(tag, prefix)
+        return number * self.unit ** (2 if area else 1)
 
     def value(self, tag, prefix, klayout):
         """The value of the first rule in a tag, solved with the KLayout deck's values of the others."""
         _, _, rest = tag.partition(" ")
+        if rest and self.stated(tag, prefix)[1]:
+            raise DeckError(f"{self.path}: tag {tag!r} sums lengths into an area")
         value = self.raw(tag, prefix)
         position = 0
         while position < len(rest):

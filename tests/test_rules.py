@@ -67,6 +67,11 @@ def test_compare_holds_a_cut_size_exactly():
     assert "weaker" in compare("ct.1", 0.165, 0.17, "deck", "mcon size")
 
 
+def test_compare_refuses_an_area_one_square_nanometre_short():
+    assert compare("m2.6", 0.0676, 0.0676, "deck", "met2 area, um2") is None
+    assert "weaker" in compare("m2.6", 0.067599, 0.0676, "deck", "met2 area, um2")
+
+
 def test_a_new_rule_without_a_source_is_caught():
     names = ["licon.2", "npc.4", "m5.9"]
     comments = {"licon.2": "licon spacing", "npc.4": "npc spacing to gate", "m5.9": "made-up rule"}
@@ -93,6 +98,8 @@ def test_klayout_reader_on_an_excerpt():
     assert deck.value("ct.1_a") == 0.17
     assert deck.value("via.4a") == 0.055
     assert deck.value("m4.5ab") == 0.4
+    assert deck.value("m2.6") == 0.0676
+    assert deck.value("li.6") == 0.0561
 
 
 @pytest.mark.parametrize("name, error", [
@@ -103,6 +110,10 @@ def test_klayout_reader_on_an_excerpt():
     ("ct.4", "states no value"),
     ("m1.2", "unclosed"),
     ("via.2", "no output via.2"),
+    ("m1.6", "is not a range"),
+    ("m2.6", "states no value"),
+    ("m3.6", "does not start at zero"),
+    ("m4.4a", "is not a number"),
 ])
 def test_klayout_reader_fails_on_a_garbled_rule(name, error):
     deck = KlayoutDeck(CASES / "klayout_deck_garbled.drc")
@@ -128,6 +139,12 @@ def test_magic_reader_on_an_excerpt():
     assert deck.value("poly.8", "overhang *poly allfetsstd,allfetsspecial ", klayout) == 0.13
     assert deck.value("licon.5c", None, klayout) == 0.06
     assert deck.value("licon.1b + 2 * li.5", None, klayout) == 0.19
+    assert deck.value("met2.6", None, klayout) == 0.0676
+
+
+def test_magic_reader_takes_the_spacing_of_widespacing_not_its_width():
+    klayout = KlayoutDeck(CASES / "klayout_deck.drc")
+    assert MagicDeck(CASES / "magic_deck.tech").value("met2.3b", None, klayout) == 0.28
 
 
 def test_magic_reader_adds_a_rule_that_its_tag_subtracts():
@@ -148,6 +165,11 @@ def test_magic_reader_refuses_a_tag_stated_for_several_devices():
     ("licon.5c", "not stated"),
     ("capm.8 - nokit.1", "no output nokit.1"),
     ("licon.1b plus li.5", "not a sum of rules"),
+    ("met1.6", "no value"),
+    ("met2.3b", r"stated as \[280, 300\]"),
+    ("met3.3d", "no value"),
+    ("met3.6", "both as an area and as a length"),
+    ("met4.4a - via3.4", "sums lengths into an area"),
 ])
 def test_magic_reader_fails_on_a_garbled_rule(tag, error):
     klayout = KlayoutDeck(CASES / "klayout_deck.drc")

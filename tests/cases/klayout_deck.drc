@@ -22,3 +22,6 @@ m1.edges.enclosing(via.drc(width == 0.15), 0.055,
   euclidian).output("via.4a", "via.4a : min. m1 enclosure of 0.15um via : 0.055um")
 (big_m4.separation(m4, 0.4, euclidian) + big_m4.space(0.4, euclidian)).output("m4.5ab", "m4.5ab : 0.4um")
 licon.interacting(poly).and(licon.interacting(difftap)).output("licon.5", "licon.5 : no value")
+m2 = polygons(69, 20)
+m2.with_area(0..0.0676).output("m2.6", "m2.6 : min. m2 area : 0.0676um2")
+li.with_area(nil, 0.0561).output("li.6", "li.6 : min. li area : 0.0561um2")

@@ -16,6 +16,14 @@ A MiM capacitor is built from cap_mim_m3_1 units, each a capm plate over met3 wh
 
 A guard ring is a closed tap band round a box, with tap, li and met1 drawn as one band and one row of licons and mcons along its centre line. The contacts are spread evenly along each side, no further apart than the ring's stated pitch and never closer than the mcon pitch (0.36 µm). A contact in a corner would fail licon.7 and li.5, so each side ends 0.36 µm before its last corner and starts at least 0.06 µm past its first (on a 0.29 µm ring, for licon.7), which keeps ct.2 between the two contacts at a corner. Where no even spread of a side fits between the two pitches, its first contact moves on from the corner by as much as the corner's gap allows. A `ptap` ring sits under psdm and an `ntap` ring under nsdm inside an n-well band at least 0.84 µm wide (nwell.1). A `dnw` ring draws the deep n-well under the whole box, an n-well band across its edge (1.03 µm inside and 0.40 µm outside, nwell.6 and nwell.5a) with an ntap ring on its net, and a ptap ring 0.13 µm inside the n-well (difftap.11) on the isolated p-well's own net. The ring cells put a MOS array inside each kind, 0.505 µm clear of the ring's hole so that the implants of one type keep their spacing, and join the array's body rail to the ring on met1. In `ring_ntap` one n-well covers the pfet and its ring. In `ring_dnw` the nfet's body is its source, S, which is also the net of the inner ptap ring, and the n-well ring is on VDD. Extraction gives a dummy whose diffusion and gate are all on S the whole diffusion of S, as it does for a mirror's rail, so the extracted junction area of S in `ring_dnw` reads high.
 
+A cell built from other cells is an assembly. It places library cells as child instances, and the router draws the nets between them. Each net comes with its terminals, which are pin boxes of the children, and with its DC current at the worst corner. A wire is max(minimum width, I/J) wide, rounded up to 10 nm, where J is the limit of the kit's technology LEF (DCCURRENTDENSITY AVERAGE in `sky130_fd_sc_hd__nom.tlef`, read at run time) divided by 3.1. The LEF states its limits at a 90 °C junction, and Black's equation with E_a = 0.8 eV and a current exponent of 2 gives 3.08 from there to 125 °C. That leaves 0.90 mA/µm on met1 and met2 and 2.19 mA/µm on met3 and met4, so 2 mA takes 2.22 µm of met1. Each via is a square array of at least I/I_cut cuts (0.094 mA per via cut and 0.155 mA per via2 or via3 cut), on a pad as wide as the wider of its two wires and at least as large as the cuts' enclosure and the metals' least area need.
+
+The router runs A* on one 0.1 µm grid that the four layers share. met1 and met3 run only in x and met2 and met4 only in y, a step costs one pitch and a via ten. Every metal shape already drawn belongs to the net whose terminal it reaches, through vias if need be, or to no net. Everything that is not the net's own is an obstacle grown by half the wire plus the kit's spacing, which is 0.28 µm on met1 and met2 and 0.40 µm on met3 and met4 beside metal over 3 µm wide, and MiM plates keep met3 1.34 µm away (capm.11). A wire may run into its own net's metal, or pass it at the spacing, but never run along it any closer, because the gap would be a notch. A wire lands on a terminal by overlapping its box along each axis by the wire's width, or by the box's where that is less, short of one grid pitch at most, so the current enters through the full wire and a thin strap is covered across its whole width. The search also carries the via layer last taken and the steps still to go before that layer may be taken again, so a short hop over an obstacle cannot put two cut arrays of one layer on top of each other. Nets are routed in order of falling current and then by name, so the order in which they are given does not matter. A net with several terminals grows from its first terminal to the nearest one not yet reached. Nothing is drawn until every net has its route, and a net that cannot be routed raises an error that names the net and the terminal, either one with no free point for its wire or one that no path reaches.
+
+The router does not rip up a route to make room for a later net, so a wide net routed first can shut a narrow one out. It knows nothing yet of the spacing of met3 to a MiM bottom plate (capm.2b) or of the least area of a hole in one net's metal (m1.7), and it takes the wide-metal spacing from each shape's own width, not from wide metal that the shape joins. The sign-off's DRC is the check on all of these.
+
+`tests/test_route.py` builds small layouts in memory (`tests/cases/route_layouts.py`) and checks the width steps, the routing order with the currents given both ways round, the spacing kept from foreign walls, refused and unroutable inputs, the via arrays against their hand-counted cuts, and `route_demo` itself, with a connectivity check of its own that joins merged metal through the cuts.
+
 The netlist lists every finger as its own kit device in drawing order, dummies included, with the diffusion area and perimeter that each finger shares. A perimeter runs round its whole region, gate edge included, because the kit's models set `permod = 1` and subtract the gate width themselves. The dummies' outer diffusion is on the body rather than on the finger's net because Magic gives a device whose source and drain are one net the whole net's diffusion on top of every other device's share, which would inflate that net's capacitance in the extracted netlist.
 
 ## Set-up
@@ -77,9 +85,13 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `ring_ntap` | ntap | pfet, 4 fingers of 2 µm, L 0.15 µm, in the ring's n-well | body and ring on VDD | 42 contacts on VDD | 5.37 × 6.26 µm |
 | `ring_dnw` | dnw | nfet, 4 fingers of 2 µm, L 0.15 µm, in the isolated p-well | body on S, n-well ring on VDD | 40 contacts on S, 56 on VDD | 7.83 × 8.72 µm |
 
+| Cell | Parts | Routed nets | Ports | Size |
+|---|---|---|---|---|
+| `route_demo` | `mirror_n` at (0, 0) and `res_ratio` at (22, 0) µm | VSS at 2.0 mA, IN at 0.4 mA | REF, OUT, VSS, A2, B2, A3, B3 | 38.16 × 12.36 µm |
+
 The sizes come from the GDS built on commit 973d0d8 and the contact counts from `islib.ring.contact_centres` on the same commit. `tests/test_ring_params.py` counts the contacts of `ring_ptap` by hand (9 and 11 a side).
 
-The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. The ring cells have D, G and S on the array's met1 straps inside the ring, and the ring's net on met1 in the middle of its lower side. Every ring is 0.29 µm wide with a pitch of 0.5 µm. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. The ring cells have D, G and S on the array's met1 straps inside the ring, and the ring's net on met1 in the middle of its lower side. Every ring is 0.29 µm wide with a pitch of 0.5 µm. `route_demo` is the router's test cell. R1 of `res_ratio` feeds the mirror's input from REF, so IN carries the 0.4 mA reference, OUT sinks 1.6 mA at the 1:4 ratio and VSS returns 2.0 mA. Its VSS route is one 2.22 µm met1 wire from the mirror's rail to a 6 × 6 via array (22 cuts needed) on the resistor array's VSS strap, and IN runs 0.45 µm wide on met1 and met2 and 0.30 µm on met3, with 3 × 3 and 2 × 2 arrays (5 and 3 cuts needed). `tests/test_route.py` holds these widths and cut counts on the cell as built. Note that the straps inside `mirror_n` and `res_ratio` are 0.26 to 0.32 µm wide, which holds 0.23 to 0.29 mA by the same limit, so the cell tests the router's wires and not the parts' own straps. R2 and R3 are brought out as ports. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
 
 The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `InverterPair` dataclass takes an nfet and a pfet `Mos` of one kit and `gates` as `joined` or `split`. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2. The `Ring` dataclass takes a kind (`ptap`, `ntap` or `dnw`), the inner box in µm (1 to 1000 µm a side), a width of 0.29 to 1.0 µm in steps of 10 nm (which keeps the centre line on the grid), a pitch of 0.5 to 2.0 µm, the net, and for `dnw` the body net of the p-well. Under a pitch of 0.5 µm some side lengths take no even spread of contacts between the mcon pitch and the stated pitch, and `tests/test_ring_params.py` runs every side length on the grid up to 12 µm at 0.5 µm and beside it. The `GuardedMos` dataclass takes a `Mos` and the kind of ring, an nfet for `ptap` and `dnw` and a pfet for `ntap`, and the ring's width and pitch.
 
@@ -118,7 +130,7 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 
 ## Rule values
 
-Every rule value in `islib/tech.py` is held to the kit's own decks at test time. `tests/test_rules.py` reads the KLayout deck (sky130A_mr.drc) and the drc section of Magic's tech file from `$PDK_ROOT`, and each rule must equal the deck's value, or be stricter with its reason written beside it. Only capm.11 is stricter than the KLayout deck, because Magic asks 1.34 µm. A rule that neither deck states, such as the implant enclosures and the precision-resistor slots, is marked "periphery rules only" and comes from the SkyWater SKY130 periphery rules, section Periphery rules. A new rule that is neither mapped to a deck nor marked fails the test.
+Every rule value in `islib/tech.py` is held to the kit's own decks at test time. `tests/test_rules.py` reads the KLayout deck (sky130A_mr.drc) and the drc section of Magic's tech file from `$PDK_ROOT`, and each rule must equal the deck's value, or be stricter with its reason written beside it. Only capm.11 is stricter than the KLayout deck, because Magic asks 1.34 µm. A rule that neither deck states, such as the implant enclosures and the precision-resistor slots, is marked "periphery rules only" and comes from the SkyWater SKY130 periphery rules, section Periphery rules. A new rule that is neither mapped to a deck nor marked fails the test. The widths, spacings, wide-metal spacings and least areas of met1 to met4 that the router uses are held to both decks, the areas as KLayout's `with_area` range and Magic's `area` statement.
 
 `tests/test_mos_layout.py` counts the licons and mcons in every diffusion contact column of the MOS, mirror and inverter cells and of probes from 0.42 to 10 µm, against the count that the decks' cut size, spacing and enclosure allow. A column holds licon.5a (0.04 µm) along its length, because the diffusion meets licon.5c beside it, and its mcons fill the whole li, which reaches li.5 past the licons. The dummy-gate contacts under the strip sit low enough to keep li.3 from the column's li. A 4 µm finger holds 12 licons and 11 mcons per column.
 
@@ -126,7 +138,7 @@ Every rule value in `islib/tech.py` is held to the kit's own decks at test time.
 
 | Path | Contents |
 |---|---|
-| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `cells.py` with the one list of cells, `checks/rings.py` with the guard-ring check, `measure/` with the measurements |
+| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `current.py` with the current-density limits, `route.py` with the router, `assembly.py` with cells built from cells, `cells.py` with the one list of cells, `checks/rings.py` with the guard-ring check, `measure/` with the measurements |
 | `cells/`, `lef/` | committed netlists and LEF, generated |
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
