@@ -95,29 +95,38 @@ class Net:
 
 @dataclass(frozen=True)
 class Sizes:
-    """Wire width per layer and via pad side and cut count per via, in nm."""
+    """In nm: wire width per layer, and per via the pad side on the metal below and above,
+    the side of the square that holds its cuts, and the cuts its current needs."""
 
     wire: dict
-    pad: dict
+    pads: dict
+    cut_side: dict
     cuts: dict
+
+    def pad(self, via, k):
+        """Pad side of a via on layer k, which is one of its two metals."""
+        below, above = self.pads[via]
+        return below if k == VIAS.index(via) else above
 
 
 def sizes(current, limits=None):
     limits = limits or em.kit_limits()
     wire = {layer: nm(em.wire_width(layer, current, limits)) for layer in LAYERS}
-    pad, cuts = {}, {}
+    pads, cut_side, cuts = {}, {}, {}
     for index, via in enumerate(VIAS):
-        below, above = LAYERS[index], LAYERS[index + 1]
         size, space, enclosures = CUT[via]
         size, space = rule(size), rule(space)
-        enclosure = max(rule(name) for name in enclosures)
         needed = em.cut_count(via, current, limits)
         side = math.ceil(math.sqrt(needed))
-        array = side * size + (side - 1) * space + 2 * enclosure
-        areas = [math.ceil(round(math.sqrt(RULES[AREA[layer]]) * 100, 6)) * 10 for layer in (below, above)]
-        pad[via] = _even(max(wire[below], wire[above], array, *areas))
+        array = side * size + (side - 1) * space
+        found = []
+        for layer, enclosure in zip(LAYERS[index:index + 2], enclosures):
+            area = math.ceil(round(math.sqrt(RULES[AREA[layer]]) * 100, 6)) * 10
+            found.append(_even(max(wire[layer], array + 2 * rule(enclosure), area)))
+        pads[via] = tuple(found)
+        cut_side[via] = min(pad - 2 * rule(enclosure) for pad, enclosure in zip(found, enclosures))
         cuts[via] = needed
-    return Sizes(wire, pad, cuts)
+    return Sizes(wire, pads, cut_side, cuts)
 
 
 def _even(value):
@@ -125,13 +134,21 @@ def _even(value):
     return -(-value // 10) * 10
 
 
-def cut_extent(via, pad):
-    """Half the span of the cut array that a pad of side `pad` holds, and its cut count per side."""
-    size, space, enclosures = CUT[via]
-    size, space = rule(size), rule(space)
-    enclosure = max(rule(name) for name in enclosures)
-    positions = cut_positions(-pad // 2 + enclosure, pad // 2 - enclosure, size, space)
-    return max(-positions[0], positions[-1] + size), len(positions)
+def _cut_lows(via, low, high):
+    return cut_positions(low, high, rule(CUT[via][0]), rule(CUT[via][1]))
+
+
+def cut_reach(via, side):
+    """Half the span of the cut array that a square of `side` holds round its centre."""
+    lows = _cut_lows(via, -side // 2, side // 2)
+    return max(-lows[0], lows[-1] + rule(CUT[via][0]))
+
+
+def _cut_boxes(via, x, y, side):
+    size = rule(CUT[via][0])
+    lows_x = _cut_lows(via, x - side // 2, x + side // 2)
+    lows_y = _cut_lows(via, y - side // 2, y + side // 2)
+    return [kdb.Box(left, bottom, left + size, bottom + size) for left in lows_x for bottom in lows_y]
 
 
 # Obstacles
@@ -198,10 +215,11 @@ def _space(layer, shape, half):
 class Maps:
     """Where a square of half-side `half` may sit on one layer, for one net.
 
-    `beside_x` marks a square that sits beside the net's own metal, left or right of it and
-    less than the spacing away, `beside_y` one above or below it, and `corner` one off a
-    corner. Such a square is fine where the wire runs straight at that metal and wrong
-    where it runs along it, because the gap would be a notch.
+    `beside_x` marks a square whose left or right edge lies within the spacing of an edge
+    of the net's own metal that faces it, `beside_y` the same above or below, and `corner`
+    one near a corner. Clear of the metal, such a square is fine where the wire runs
+    straight at it and wrong where it runs along it, because the gap would be a notch.
+    Overlapping it, the square is decided by `Search.fits`.
     """
 
     blocked: bytearray   # too near another net's metal
@@ -238,20 +256,21 @@ def maps(grid, shapes, net, layer, half):
         left, right = box.left - half, box.right + half
         bottom, top = box.bottom - half, box.top + half
         _fill(found.over, grid, left, right, bottom, top)
-        for low, high in ((left - space, left), (right, right + space)):
-            _fill(found.beside_x, grid, low, high, bottom, top)
-        for low, high in ((bottom - space, bottom), (top, top + space)):
-            _fill(found.beside_y, grid, left, right, low, high)
-        # corner bands include the edge itself, so that squares meeting at a point count
-        for low, high in ((left - space, left + 1), (right - 1, right + space)):
-            for low_y, high_y in ((bottom - space, bottom + 1), (top - 1, top + space)):
-                _fill(found.corner, grid, low, high, low_y, high_y)
+        # The bands reach a spacing into the metal as well, so that a square overlapping it
+        # by a sliver is looked at too, because the jog it leaves can break Magic's rules.
+        for edge in (left, right):
+            _fill(found.beside_x, grid, edge - space, edge + space, bottom, top)
+        for edge in (bottom, top):
+            _fill(found.beside_y, grid, left, right, edge - space, edge + space)
+        for edge in (left, right):
+            for edge_y in (bottom, top):
+                _fill(found.corner, grid, edge - space, edge + space, edge_y - space, edge_y + space)
     return found
 
 
-def cut_map(grid, cuts, via, pad):
+def cut_map(grid, cuts, via, side):
     """Points where a via array would sit too near a cut, or a shape that keeps cuts away."""
-    reach, _ = cut_extent(via, pad)
+    reach = cut_reach(via, side)
     blocked = bytearray(grid.nx * grid.ny)
     for layer, box, space in cuts:
         if layer == via:
@@ -275,9 +294,9 @@ class Route:
         found = list(self.wires)
         for via, x, y in self.vias:
             index = VIAS.index(via)
-            half = self.sizes.pad[via] // 2
-            pad = kdb.Box(x - half, y - half, x + half, y + half)
-            found += [(LAYERS[index], pad), (LAYERS[index + 1], pad)]
+            for k in (index, index + 1):
+                half = self.sizes.pad(via, k) // 2
+                found.append((LAYERS[k], kdb.Box(x - half, y - half, x + half, y + half)))
         return found
 
 
@@ -296,7 +315,7 @@ class Search:
         self.own = [[shape for shape in shapes if shape.layer == layer and shape.net == self.net.name
                      and not shape.space] for layer in LAYERS]
         self.fitted = {}
-        self.cut_blocked = {via: cut_map(self.grid, cuts, via, self.sizes.pad[via]) for via in VIAS}
+        self.cut_blocked = {via: cut_map(self.grid, cuts, via, self.sizes.cut_side[via]) for via in VIAS}
 
     def maps(self, k, half):
         key = (k, half)
@@ -323,7 +342,16 @@ class Search:
                     metal.insert(shape.box)
                     if shape.wide:
                         space = rule(WIDE_SPACE[layer])
-            self.fitted[key] = metal.merged().space_check(space).is_empty()
+            metal.merge()
+            fits = metal.space_check(space).is_empty()
+            if fits:
+                # Magic also holds the metal within the wide spacing of metal over 3 um wide
+                # (its halo) to that spacing, which catches jogs that the plain check passes
+                halo = rule(WIDE_SPACE[layer])
+                huge = metal.sized(-(WIDE // 2)).sized(WIDE // 2) & metal
+                if not huge.is_empty():
+                    fits = ((huge.sized(halo) - huge) & metal).space_check(halo).is_empty()
+            self.fitted[key] = fits
         return self.fitted[key]
 
     def wire_maps(self, k):
@@ -360,8 +388,8 @@ class Search:
         via = VIAS[k]
         if self.cut_blocked[via][index] or index in self.barred[k]:
             return False
-        half = self.sizes.pad[via] // 2
         for layer in (k, k + 1):
+            half = self.sizes.pad(via, layer) // 2
             pad = self.maps(layer, half)
             if not pad.clear(index) or (pad.near(index) and not self.fits(layer, half, index, index)):
                 return False
@@ -370,8 +398,38 @@ class Search:
     def apart(self, k):
         """Grid steps that two arrays of via layer k must keep between their centres on either axis."""
         via = VIAS[k]
-        reach, _ = cut_extent(via, self.sizes.pad[via])
+        reach = cut_reach(via, self.sizes.cut_side[via])
         return -(-(2 * reach + rule(CUT[via][1])) // self.grid.pitch)
+
+    def hop(self, k, through, since, via):
+        """Whether a via may leave layer k `since` steps after the path landed there through
+        via layer `through`: the two pads must overlap or keep the spacing, and two arrays of
+        one via layer must keep their cuts apart."""
+        if via == through and since < self.apart(via):
+            return False
+        if since == 0:
+            return True
+        landed, leaving = self.sizes.pad(VIAS[through], k), self.sizes.pad(VIAS[via], k)
+        gap = since * self.grid.pitch - (landed + leaving) // 2
+        wide = max(landed, leaving) >= WIDE
+        return gap <= 0 or gap >= rule(WIDE_SPACE[LAYERS[k]] if wide else SPACE[LAYERS[k]])
+
+    def settle(self):
+        """For each layer and via layer landed through, the steps after which every via may leave."""
+        found = {}
+        for k in range(len(LAYERS)):
+            for through in (k - 1, k):
+                if not 0 <= through < len(VIAS):
+                    continue
+                steps = 0
+                for via in (k - 1, k):
+                    if 0 <= via < len(VIAS):
+                        limit = self.apart(via) + (self.sizes.pad(VIAS[through], k) + self.sizes.pad(VIAS[via], k)) \
+                            // self.grid.pitch + rule(WIDE_SPACE[LAYERS[k]]) // self.grid.pitch + 2
+                        steps = max(steps, 1 + max((since for since in range(limit)
+                                                    if not self.hop(k, through, since, via)), default=0))
+                found[k, through] = steps
+        return found
 
     def crowded(self, path):
         """The first via of the path that sits too near an earlier via of its own layer, as (k, i, j) of the earlier one."""
@@ -400,17 +458,32 @@ class Search:
         """
         self.barred = [set() for _ in VIAS]
         for _ in range(RETRIES):
-            path = self.search(sources, targets, goal_name)
+            # the search without the hop rule is cheaper, and its path stands if it keeps the rule
+            path = self.search(sources, targets, goal_name, hops=False)
+            if path and not self.hops_kept(path):
+                path = self.search(sources, targets, goal_name, hops=True)
             crowded = self.crowded(path) if path else None
             if crowded is None:
                 return path
             self.keep_apart(crowded)
         raise RoutingError(f"net {self.net.name}: the vias to {goal_name} stayed too close after {RETRIES} searches")
 
-    def search(self, sources, targets, goal_name):
-        """A* whose state also holds the via layer last taken and the steps still to go before
-        that layer may be taken again, so that a short hop over an obstacle cannot put two
-        arrays of one layer on top of each other."""
+    def hops_kept(self, path):
+        """Whether every via of the path keeps the hop rule with the landing before it."""
+        through, since = None, 0
+        for here, there in zip(path, path[1:]):
+            if here[0] == there[0]:
+                since += 1
+                continue
+            via = min(here[0], there[0])
+            if through is not None and not self.hop(here[0], through, since, via):
+                return False
+            through, since = via, 0
+        return True
+
+    def search(self, sources, targets, goal_name, hops=True):
+        """A* whose state also holds the via layer that the path last landed through and the
+        steps it has run since, so that the next via keeps its pad and cuts clear of that one."""
         grid = self.grid
         cells = grid.nx * grid.ny
         goal = set(targets)
@@ -425,18 +498,18 @@ class Search:
             dj = low_j - j if j < low_j else j - high_j if j > high_j else 0
             return di + dj + VIA_COST * min(abs(k - other) for other in layers)
 
-        apart = [self.apart(k) for k in range(len(VIAS))]
-        slots = max(apart) + 1
+        settle = self.settle() if hops else {key: 0 for key in self.settle()}
+        slots = max(settle.values()) + 1
         none = len(VIAS)
 
-        def encode(k, index, wait, through):
-            return ((k * cells + index) * slots + wait) * (none + 1) + through
+        def encode(k, index, since, through):
+            return ((k * cells + index) * slots + since) * (none + 1) + through
 
         def decode(key):
             rest, through = divmod(key, none + 1)
-            rest, wait = divmod(rest, slots)
+            rest, since = divmod(rest, slots)
             k, index = divmod(rest, cells)
-            return k, index, wait, through
+            return k, index, since, through
 
         wires = [self.wire_maps(k) for k in range(len(LAYERS))]
         cost, parent, heap, order = {}, {}, [], 0
@@ -448,19 +521,19 @@ class Search:
                 heapq.heappush(heap, (estimate(*point), order, key))
                 order += 1
         done = set()
-        # a state that waits longer for the same via layer, at a point already settled, can do nothing better
-        settled = {}
+        # a point reached with no via behind it needs no other state there
+        settled = set()
         while heap:
             _, _, key = heapq.heappop(heap)
             if key in done:
                 continue
             done.add(key)
-            k, index, wait, through = decode(key)
+            k, index, since, through = decode(key)
             point = k * cells + index
-            waits = settled.setdefault(point, {})
-            if none in waits or waits.get(through, slots) <= wait:
+            if point in settled:
                 continue
-            waits[through] = wait
+            if through == none:
+                settled.add(point)
             i, j = divmod(index, grid.ny)
             if (k, i, j) in goal:
                 path = []
@@ -474,25 +547,26 @@ class Search:
                                    f"{self.max_points} points")
             here = cost[key]
             wire = wires[k]
-            left = max(wait - 1, 0)
+            later, onward = (since + 1, through) if through != none and since + 1 < settle[k, through] else (0, none)
             steps = []
             if HORIZONTAL[LAYERS[k]]:
                 along = wire.beside_y
                 if i > 0:
-                    steps.append((k, index - grid.ny, 1, left, through if left else none))
+                    steps.append((k, index - grid.ny, 1, later, onward))
                 if i < grid.nx - 1:
-                    steps.append((k, index + grid.ny, 1, left, through if left else none))
+                    steps.append((k, index + grid.ny, 1, later, onward))
             else:
                 along = wire.beside_x
                 if j > 0:
-                    steps.append((k, index - 1, 1, left, through if left else none))
+                    steps.append((k, index - 1, 1, later, onward))
                 if j < grid.ny - 1:
-                    steps.append((k, index + 1, 1, left, through if left else none))
+                    steps.append((k, index + 1, 1, later, onward))
             for via, next_k in ((k - 1, k - 1), (k, k + 1)):
-                if 0 <= via < len(VIAS) and not (wait and through == via) and self.via_open(via, index):
-                    steps.append((next_k, index, VIA_COST, apart[via], via))
-            for next_k, next_index, step, next_wait, next_through in steps:
-                next_key = encode(next_k, next_index, next_wait, next_through)
+                if 0 <= via < len(VIAS) and (not hops or through == none or self.hop(k, through, since, via)) \
+                        and self.via_open(via, index):
+                    steps.append((next_k, index, VIA_COST, 0, via if hops else none))
+            for next_k, next_index, step, next_since, next_through in steps:
+                next_key = encode(next_k, next_index, next_since, next_through)
                 if next_key in done:
                     continue
                 if next_k == k:
@@ -525,7 +599,7 @@ def _geometry(grid, route, path):
                 below = min(k, path[position][0])
                 via, x, y = VIAS[below], grid.x(i), grid.y(j)
                 route.vias.append((via, x, y))
-                route.cuts += [(via, box) for box in _cut_boxes(via, x, y, route.sizes.pad[via])]
+                route.cuts += [(via, box) for box in _cut_boxes(via, x, y, route.sizes.cut_side[via])]
             start = position
     for run in runs:
         layer = LAYERS[run[0][0]]
@@ -533,16 +607,6 @@ def _geometry(grid, route, path):
         xs = [grid.x(i) for _, i, _ in run]
         ys = [grid.y(j) for _, _, j in run]
         route.wires.append((layer, kdb.Box(min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)))
-
-
-def _cut_boxes(via, x, y, pad):
-    size = rule(CUT[via][0])
-    space = rule(CUT[via][1])
-    enclosure = max(rule(name) for name in CUT[via][2])
-    half = pad // 2
-    lows_x = cut_positions(x - half + enclosure, x + half - enclosure, size, space)
-    lows_y = cut_positions(y - half + enclosure, y + half - enclosure, size, space)
-    return [kdb.Box(left, bottom, left + size, bottom + size) for left in lows_x for bottom in lows_y]
 
 
 # Obstacles from the canvas
@@ -561,8 +625,13 @@ def _components(canvas, nets):
         return index
 
     by_layer = {layer: [index for index, (name, _) in enumerate(polygons) if name == layer] for layer in LAYERS}
+    plates = canvas.region("capm")
     for k, via in enumerate(VIAS):
-        for cut in canvas.region(via).merged().each():
+        cuts = canvas.region(via).merged()
+        if via == "via3":
+            # a via3 on a MiM capacitor joins its top plate to met4, not the met3 below
+            cuts = cuts.not_interacting(plates)
+        for cut in cuts.each():
             centre = cut.bbox().center()
             joined = [index for layer in LAYERS[k:k + 2] for index in by_layer[layer]
                       if polygons[index][1].bbox().contains(centre) and polygons[index][1].inside(centre)]

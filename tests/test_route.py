@@ -369,11 +369,12 @@ def test_via_arrays_carry_the_current(current, needed):
     assert sorted({via for via, _, _ in found.vias}) == list(CUTS)
     counted = 0
     for via, x, y in found.vias:
-        half = found.sizes.pad[via] // 2
-        pad = kdb.Box(x - half, y - half, x + half, y + half)
-        inside = [box for name, box in found.cuts if name == via and box.overlaps(pad)]
+        below, above = (kdb.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+                        for side in found.sizes.pads[via])
+        inside = [box for name, box in found.cuts if name == via and box.overlaps(below)]
         assert len(inside) >= needed[via]
-        assert all(enclosed(box, pad, ENCLOSURE[via]) for box in inside)
+        assert all(enclosed(box, below, ENCLOSURE[via][:1]) for box in inside)
+        assert all(enclosed(box, above, ENCLOSURE[via][1:]) for box in inside)
         assert all(box.width() == box.height() == CUT_SIZE[via] for box in inside)
         assert kdb.Region(inside).space_check(CUT_SPACE[via]).is_empty()
         counted += len(inside)
@@ -448,21 +449,34 @@ def test_demo_wires_carry_their_current(demo):
             assert min(box.width(), box.height()) >= DEMO_WIDTH[net][layer], (net, layer, box)
 
 
+def covered(box, metal):
+    return (kdb.Region(box) - metal).is_empty()
+
+
+def held(cut, metal, rules):
+    """Whether the metal encloses the cut all round and, on two opposite sides, by the one-direction rule."""
+    around, opposite = rules
+    return covered(cut.enlarged(around, around), metal) and (
+        covered(cut.enlarged(opposite, 0), metal) or covered(cut.enlarged(0, opposite), metal))
+
+
 def test_demo_via_arrays_hold_enough_cuts(demo):
     layout = demo[0]
     wiring = demo_wiring(layout)
     arrays = set()
     for below, via in enumerate(CUTS):
-        above = {box for _, box in wiring.get(METALS[below + 1], [])}
-        pads = [(net, box) for net, box in wiring.get(METALS[below], []) if box in above]
-        cuts = [shape.box for shape in layout.cell.shapes(layout.layer(via)).each()]
-        for net, pad in pads:
-            inside = [box for box in cuts if box.overlaps(pad)]
-            assert len(inside) >= DEMO_CUTS[net][via], (net, via, pad)
-            assert all(enclosed(box, pad, ENCLOSURE[via]) for box in inside)
+        metal = [kdb.Region([box for _, box in wiring.get(METALS[below + side], [])]).merged() for side in (0, 1)]
+        cuts = kdb.Region(layout.cell.shapes(layout.layer(via))) & metal[0]
+        for array in cuts.sized(CUT_SPACE[via]).merged().each():
+            inside = [cut.bbox() for cut in cuts.each() if cut.bbox().inside(array.bbox())]
+            owners = {net for net, box in wiring[METALS[below]] if any(box.overlaps(cut) for cut in inside)}
+            assert len(owners) == 1, (via, array)
+            net = owners.pop()
+            assert len(inside) >= DEMO_CUTS[net][via], (net, via, array)
+            assert all(held(cut, metal[0], ENCLOSURE[via][0]) and held(cut, metal[1], ENCLOSURE[via][1])
+                       for cut in inside), (net, via)
             arrays.add((net, via))
-        assert all(any(box.overlaps(pad) for _, pad in pads) for box in cuts)
-    assert {("VSS", "via"), ("IN", "via")} <= arrays
+    assert {("VSS", "via"), ("IN", "via"), ("IN", "via2")} <= arrays
 
 
 def test_demo_is_drawn_the_same_twice(demo):

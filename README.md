@@ -18,9 +18,9 @@ A guard ring is a closed tap band round a box, with tap, li and met1 drawn as on
 
 A cell built from other cells is an assembly. It places library cells as child instances, and the router draws the nets between them. Each net comes with its terminals, which are pin boxes of the children, and with its DC current at the worst corner. A wire is max(minimum width, I/J) wide, rounded up to 10 nm, where J is the limit of the kit's technology LEF (DCCURRENTDENSITY AVERAGE in `sky130_fd_sc_hd__nom.tlef`, read at run time) divided by 3.1. The LEF states its limits at a 90 °C junction, and Black's equation with E_a = 0.8 eV and a current exponent of 2 gives 3.08 from there to 125 °C. That leaves 0.90 mA/µm on met1 and met2 and 2.19 mA/µm on met3 and met4, so 2 mA takes 2.22 µm of met1. Each via is a square array of at least I/I_cut cuts (0.094 mA per via cut and 0.155 mA per via2 or via3 cut), on a pad as wide as the wider of its two wires and at least as large as the cuts' enclosure and the metals' least area need.
 
-The router runs A* on one 0.1 µm grid that the four layers share. met1 and met3 run only in x and met2 and met4 only in y, a step costs one pitch and a via ten. Every metal shape already drawn belongs to the net whose terminal it reaches, through vias if need be, or to no net. Everything that is not the net's own is an obstacle grown by half the wire plus the kit's spacing, which is 0.28 µm on met1 and met2 and 0.40 µm on met3 and met4 beside metal over 3 µm wide, and MiM plates keep met3 1.34 µm away (capm.11). A wire may run into its own net's metal, or pass it at the spacing, but never run along it any closer, because the gap would be a notch. A wire lands on a terminal by overlapping its box along each axis by the wire's width, or by the box's where that is less, short of one grid pitch at most, so the current enters through the full wire and a thin strap is covered across its whole width. The search also carries the via layer last taken and the steps still to go before that layer may be taken again, so a short hop over an obstacle cannot put two cut arrays of one layer on top of each other. Nets are routed in order of falling current and then by name, so the order in which they are given does not matter. A net with several terminals grows from its first terminal to the nearest one not yet reached. Nothing is drawn until every net has its route, and a net that cannot be routed raises an error that names the net and the terminal, either one with no free point for its wire or one that no path reaches.
+The router runs A* on one 0.1 µm grid that the four layers share. met1 and met3 run only in x and met2 and met4 only in y, a step costs one pitch and a via ten. Every metal shape already drawn belongs to the net whose terminal it reaches, through vias if need be, or to no net. Everything that is not the net's own is an obstacle grown by half the wire plus the kit's spacing, which is 0.28 µm on met1 and met2 and 0.40 µm on met3 and met4 beside metal over 3 µm wide, and MiM plates keep met3 1.34 µm away (capm.11). A wire may run into its own net's metal, or pass it at the spacing, but never run along it any closer, because the gap would be a notch. Where a wire overlaps its own metal by a sliver or runs beside it, the merged metal is checked with klayout.db for gaps under the spacing, and, round metal over 3 µm wide, for Magic's rule on the metal within the wide spacing of it (met1.3a), which also catches small jogs. A wire lands on a terminal by overlapping its box along each axis by the wire's width, or by the box's where that is less, short of one grid pitch at most, so the current enters through the full wire and a thin strap is covered across its whole width. The search also carries the via layer last taken and the steps still to go before that layer may be taken again, so a short hop over an obstacle cannot put two cut arrays of one layer on top of each other. Nets are routed in order of falling current and then by name, so the order in which they are given does not matter. A net with several terminals grows from its first terminal to the nearest one not yet reached. Nothing is drawn until every net has its route, and a net that cannot be routed raises an error that names the net and the terminal, either one with no free point for its wire or one that no path reaches.
 
-The router does not rip up a route to make room for a later net, so a wide net routed first can shut a narrow one out. It knows nothing yet of the spacing of met3 to a MiM bottom plate (capm.2b) or of the least area of a hole in one net's metal (m1.7), and it takes the wide-metal spacing from each shape's own width, not from wide metal that the shape joins. The sign-off's DRC is the check on all of these.
+The router does not rip up a route to make room for a later net, so a wide net routed first can shut a narrow one out. It does not check the least area of a hole in one net's metal (m1.7), and it keeps a wire of a MiM plate's own net from the capacitor only where the wire does not join the plate. A pin hemmed in at the spacing on its own layer, such as A1 of `res_ratio`, cannot be reached, because met2 runs only vertically and no via pad fits on it. The sign-off's DRC is the check on the routes, and `studies/sweep` takes the router to the edges of its limits.
 
 `tests/test_route.py` builds small layouts in memory (`tests/cases/route_layouts.py`) and checks the width steps, the routing order with the currents given both ways round, the spacing kept from foreign walls, refused and unroutable inputs, the via arrays against their hand-counted cuts, and `route_demo` itself, with a connectivity check of its own that joins merged metal through the cuts.
 
@@ -87,7 +87,7 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 
 | Cell | Parts | Routed nets | Ports | Size |
 |---|---|---|---|---|
-| `route_demo` | `mirror_n` at (0, 0) and `res_ratio` at (22, 0) µm | VSS at 2.0 mA, IN at 0.4 mA | REF, OUT, VSS, A2, B2, A3, B3 | 38.16 × 12.36 µm |
+| `route_demo` | `mirror_n` at (0, 0) and `res_ratio` at (22, 0) µm | VSS at 2.0 mA, IN at 0.4 mA | REF, OUT, VSS, A2, B2, A3, B3 | 38.16 × 12.26 µm |
 
 The sizes come from the GDS built on commit 973d0d8 and the contact counts from `islib.ring.contact_centres` on the same commit. `tests/test_ring_params.py` counts the contacts of `ring_ptap` by hand (9 and 11 a side).
 
