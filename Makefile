@@ -8,7 +8,7 @@ VIEWS := gds spice lef
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views check test check-rings signoff update-views sweep clean
+.PHONY: all venv views check test check-rings signoff update-views sweep route-probe clean
 
 all: venv views
 
@@ -50,6 +50,13 @@ signoff: all
 sweep: venv
 	$(PY) studies/sweep/cases.py build/sweep
 	signoff run studies/sweep/sweep.toml --only drc,lvs
+
+# the router on small adversarial layouts, DRC alone on bare canvases, outside CI
+route-probe: venv
+	rm -rf build/route_probe
+	$(PY) studies/route_probe/probe.py build/route_probe
+	signoff run build/route_probe/probe_drc.toml --only drc
+	signoff run build/route_probe/probe_lvs.toml --only drc,lvs
 
 clean:
 	rm -rf build

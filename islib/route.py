@@ -25,6 +25,7 @@ WIDTH = {"met1": "m1.1", "met2": "m2.1", "met3": "m3.1", "met4": "m4.1"}
 SPACE = {"met1": "m1.2", "met2": "m2.2", "met3": "m3.2", "met4": "m4.2"}
 WIDE_SPACE = {"met1": "m1.3b", "met2": "m2.3b", "met3": "m3.3d", "met4": "m4.5b"}
 AREA = {"met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4a"}
+HOLE = {"met1": "m1.7", "met2": "m2.7", "met3": "m3.7", "met4": "m4.7"}
 
 # cut size, cut spacing, and the larger one-direction enclosure of the two metals,
 # which we keep on every side
@@ -278,6 +279,33 @@ def cut_map(grid, cuts, via, side):
     return blocked
 
 
+def spacing_faults(metal, space, wide, hole, ahead=None):
+    """Gaps, notches and small holes in merged metal, as the kit's two decks see them.
+
+    Edges of metal over 3 um wide keep `wide` from every other edge (m1.3ab in the KLayout
+    deck), other edges keep `space`, and Magic also keeps the metal within `wide` of the
+    wide part (its halo, met1.3a) that far apart, which catches small jogs. A hole must
+    have an area of `hole` (nm2) at least. A fault on an edge inside the box `ahead` is
+    not counted: that is the front of a run that goes on.
+    """
+    def count(pairs):
+        if ahead is None:
+            return pairs.count()
+        return sum(1 for pair in pairs.each()
+                   if not (pair.first.bbox().inside(ahead) or pair.second.bbox().inside(ahead)))
+
+    faults = sum(1 for found in metal.holes().each() if found.area() < hole)
+    huge = metal.sized(-(WIDE // 2)).sized(WIDE // 2) & metal
+    edges = metal.edges()
+    huge_edges = huge.edges().outside_part(metal)
+    other = edges - huge_edges
+    faults += count(other.space_check(space))
+    if not huge.is_empty():
+        faults += count(huge_edges.separation_check(other, wide)) + count(huge_edges.space_check(wide))
+        faults += count(((huge.sized(wide) - huge) & metal).space_check(wide))
+    return faults
+
+
 # Search
 
 @dataclass
@@ -312,8 +340,8 @@ class Search:
         """Take new metal and cuts, the net's own included, into the maps."""
         self.shapes = shapes
         self.cache = {}
-        self.own = [[shape for shape in shapes if shape.layer == layer and shape.net == self.net.name
-                     and not shape.space] for layer in LAYERS]
+        self.own = [kdb.Region([shape.box for shape in shapes if shape.layer == layer and shape.net == self.net.name
+                                and not shape.space]).merged() for layer in LAYERS]
         self.fitted = {}
         self.cut_blocked = {via: cut_map(self.grid, cuts, via, self.sizes.cut_side[via]) for via in VIAS}
 
@@ -323,49 +351,66 @@ class Search:
             self.cache[key] = maps(self.grid, self.shapes, self.net.name, LAYERS[k], half)
         return self.cache[key]
 
-    def fits(self, k, half, first, last):
+    def fits(self, k, half, first, last, pad=0, going=False):
         """Whether a run of half-width `half` from point `first` to point `last` on layer k,
-        joined with the net's own metal there, leaves no gap or notch under the spacing."""
-        key = (k, half, first, last)
+        with a pad of half-side `pad` at `first` where the run starts at a via, joined with
+        the net's own metal there, leaves no gap, notch or small hole. Where the run is
+        `going` on, its front edge at `last` is no edge yet and is left out."""
+        key = (k, half, first, last, pad, going)
         if key not in self.fitted:
             grid = self.grid
             i0, j0 = divmod(min(first, last), grid.ny)
             i1, j1 = divmod(max(first, last), grid.ny)
             run = kdb.Box(grid.x(i0) - half, grid.y(j0) - half, grid.x(i1) + half, grid.y(j1) + half)
+            if pad:
+                x, y = grid.x(first // grid.ny), grid.y(first % grid.ny)
+                run = run + kdb.Box(x - pad, y - pad, x + pad, y + pad)
             layer = LAYERS[k]
-            wide = 2 * half >= WIDE
-            space = rule(WIDE_SPACE[layer] if wide else SPACE[layer])
-            window = run.enlarged(space + rule(WIDE_SPACE[layer]), space + rule(WIDE_SPACE[layer]))
-            metal = kdb.Region(run)
-            for shape in self.own[k]:
-                if shape.box.overlaps(window):
-                    metal.insert(shape.box)
-                    if shape.wide:
-                        space = rule(WIDE_SPACE[layer])
-            metal.merge()
-            fits = metal.space_check(space).is_empty()
-            if fits:
-                # Magic also holds the metal within the wide spacing of metal over 3 um wide
-                # (its halo) to that spacing, which catches jogs that the plain check passes
-                halo = rule(WIDE_SPACE[layer])
-                huge = metal.sized(-(WIDE // 2)).sized(WIDE // 2) & metal
-                if not huge.is_empty():
-                    fits = ((huge.sized(halo) - huge) & metal).space_check(halo).is_empty()
+            space, wide = rule(SPACE[layer]), rule(WIDE_SPACE[layer])
+            window = run.enlarged(2 * wide, 2 * wide)
+            # whole pieces of the net's own metal, so that no piece is cut short at the window
+            metal = self.own[k].interacting(kdb.Region(window)) + kdb.Region(run)
+            if pad:
+                metal.insert(kdb.Box(x - pad, y - pad, x + pad, y + pad))
+            hole = round(RULES[HOLE[layer]] * 1e6)
+            ahead = None
+            if going and first != last:
+                x, y = grid.x(last // grid.ny), grid.y(last % grid.ny)
+                step_x, step_y = x - grid.x(first // grid.ny), y - grid.y(first % grid.ny)
+                front_x = x + (half if step_x > 0 else -half if step_x < 0 else 0)
+                front_y = y + (half if step_y > 0 else -half if step_y < 0 else 0)
+                reach_x, reach_y = (1, half + 1) if step_x else (half + 1, 1)
+                ahead = kdb.Box(front_x - reach_x, front_y - reach_y, front_x + reach_x, front_y + reach_y)
+            fits = not spacing_faults(metal.merged(), space, wide, hole, ahead)
             self.fitted[key] = fits
         return self.fitted[key]
+
+    def run_fits(self, key, next_index, parent, decode):
+        """`fits` for the whole straight run that a step extends, back to where it began,
+        so that the run's own start is not taken for an edge beside the net's metal."""
+        k, start = decode(key)[:2]
+        pad = 0
+        while parent[key] is not None:
+            before_k, before = decode(parent[key])[:2]
+            if before_k != k:
+                pad = self.sizes.pad(VIAS[min(k, before_k)], k) // 2
+                break
+            start, key = before, parent[key]
+        return self.fits(k, self.sizes.wire[LAYERS[k]] // 2, start, next_index, pad, going=True)
 
     def wire_maps(self, k):
         return self.maps(k, self.sizes.wire[LAYERS[k]] // 2)
 
-    def access(self, terminal):
-        """Points on the terminal's layer where the wire lands on its box.
+    def landings(self, terminal):
+        """Points on the terminal's layer where the wire lands on its box, free or not.
 
         Along each axis the wire must overlap the box by its own width, or by the box's
-        where that is less, short of one grid pitch at most, so that the current enters
-        through the full wire. A thin strap is thus covered across its whole width.
+        where that is less, and by a minimum width at least, so that the current enters
+        through the full wire and a thin strap is covered across. The overlap may fall one
+        grid pitch short of the widths, which leaves a box 0.24 um wide or more a grid
+        point for a 0.14 um wire wherever it lies.
         """
         grid = self.grid
-        k = LAYERS.index(terminal.layer)
         width = self.sizes.wire[terminal.layer]
         half = width // 2
         least = rule(WIDTH[terminal.layer])
@@ -374,13 +419,19 @@ class Search:
         along_y = max(least, min(width, box.height()) - grid.pitch)
         i0, i1 = grid.closed_range(box.left - half + along_x, box.right + half - along_x, grid.x0, grid.nx)
         j0, j1 = grid.closed_range(box.bottom - half + along_y, box.top + half - along_y, grid.y0, grid.ny)
+        return [(i, j) for i in range(i0, i1 + 1) for j in range(j0, j1 + 1)]
+
+    def access(self, terminal):
+        """The free landing points of a terminal, as (k, i, j)."""
+        grid = self.grid
+        k = LAYERS.index(terminal.layer)
+        half = self.sizes.wire[terminal.layer] // 2
         wire = self.wire_maps(k)
         found = []
-        for i in range(i0, i1 + 1):
-            for j in range(j0, j1 + 1):
-                index = i * grid.ny + j
-                if wire.clear(index) and (not wire.near(index) or self.fits(k, half, index, index)):
-                    found.append((k, i, j))
+        for i, j in self.landings(terminal):
+            index = i * grid.ny + j
+            if wire.clear(index) and (not wire.near(index) or self.fits(k, half, index, index)):
+                found.append((k, i, j))
         return found
 
     def via_open(self, k, index):
@@ -409,10 +460,18 @@ class Search:
             return False
         if since == 0:
             return True
-        landed, leaving = self.sizes.pad(VIAS[through], k), self.sizes.pad(VIAS[via], k)
-        gap = since * self.grid.pitch - (landed + leaving) // 2
-        wide = max(landed, leaving) >= WIDE
-        return gap <= 0 or gap >= rule(WIDE_SPACE[LAYERS[k]] if wide else SPACE[LAYERS[k]])
+        distance = since * self.grid.pitch
+        pairs = [(k, self.sizes.pad(VIAS[through], k), self.sizes.pad(VIAS[via], k))]
+        if via == through:
+            # both arrays also put a pad on the via's other metal, where nothing joins them
+            other = via if k == via + 1 else via + 1
+            pairs.append((other, self.sizes.pad(VIAS[via], other), self.sizes.pad(VIAS[via], other)))
+        for layer, first, second in pairs:
+            gap = distance - (first + second) // 2
+            wide = max(first, second) >= WIDE
+            if 0 < gap < rule(WIDE_SPACE[LAYERS[layer]] if wide else SPACE[LAYERS[layer]]):
+                return False
+        return True
 
     def settle(self):
         """For each layer and via layer landed through, the steps after which every via may leave."""
@@ -565,19 +624,28 @@ class Search:
                 if 0 <= via < len(VIAS) and (not hops or through == none or self.hop(k, through, since, via)) \
                         and self.via_open(via, index):
                     steps.append((next_k, index, VIA_COST, 0, via if hops else none))
+            before = parent[key]
+            came_from = decode(before)[:2] if before is not None else None
             for next_k, next_index, step, next_since, next_through in steps:
                 next_key = encode(next_k, next_index, next_since, next_through)
                 if next_key in done:
                     continue
                 if next_k == k:
+                    # a run never turns back, so the steps since a via measure its distance
+                    if came_from == (k, next_index):
+                        continue
                     if wire.blocked[next_index]:
                         continue
-                    # a run must not pass along the net's own metal at less than the spacing
+                    # A run must not pass along the net's own metal at less than the spacing.
+                    # Where it overlaps that metal near an edge, the merged metal decides,
+                    # which also finds a slot that the run would close into a small hole.
+                    touching = wire.over[index] or wire.over[next_index]
                     if along[index] or along[next_index] or wire.corner[index] or wire.corner[next_index]:
-                        if not (wire.over[index] or wire.over[next_index]):
+                        if not touching or not self.run_fits(key, next_index, parent, decode):
                             continue
-                        if not self.fits(k, self.sizes.wire[LAYERS[k]] // 2, index, next_index):
-                            continue
+                    elif touching and (wire.near(index) or wire.near(next_index)) and not self.run_fits(
+                            key, next_index, parent, decode):
+                        continue
                 total = here + step
                 if total < cost.get(next_key, math.inf):
                     cost[next_key] = total
@@ -721,8 +789,11 @@ def plan(canvas: Canvas, nets, margin=5.0, pitch=0.1, limits=None, max_points=MA
         terminals = net.terminals
         reach = [search.access(terminal) for terminal in terminals]
         for terminal, points in zip(terminals, reach):
+            width = route.sizes.wire[terminal.layer] / 1000
+            if not search.landings(terminal):
+                raise RoutingError(f"net {net.name}: terminal {terminal.describe()} has no point of the "
+                                   f"{pitch:g} um grid where a {width:g} um wire lands on it")
             if not points:
-                width = route.sizes.wire[terminal.layer] / 1000
                 raise RoutingError(f"net {net.name}: terminal {terminal.describe()} is blocked: "
                                    f"no free point for a {width:g} um wire")
         connected = {0}

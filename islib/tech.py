@@ -87,6 +87,7 @@ RULES = {
     "m1.4": 0.03,         # met1 enclosure of mcon
     "m1.5": 0.06,         # met1 enclosure of mcon, one direction
     "m1.6": 0.083,        # met1 area, um2
+    "m1.7": 0.14,         # area of a hole in met1, um2
     "via.1a": 0.15,       # via size
     "via.2": 0.17,        # via spacing
     "via.4a": 0.055,      # met1 enclosure of via
@@ -97,6 +98,7 @@ RULES = {
     "m2.4": 0.055,        # met2 enclosure of via
     "m2.5": 0.085,        # met2 enclosure of via, one direction
     "m2.6": 0.0676,       # met2 area, um2
+    "m2.7": 0.14,         # area of a hole in met2, um2
     "via2.1a": 0.20,      # via2 size
     "via2.2": 0.20,       # via2 spacing
     "via2.4": 0.04,       # met2 enclosure of via2
@@ -105,6 +107,7 @@ RULES = {
     "m3.3d": 0.40,        # met3 spacing to met3 over 3 um wide
     "m3.4": 0.065,        # met3 enclosure of via2
     "m3.6": 0.24,         # met3 area, um2
+    "m3.7": 0.2,          # area of a hole in met3, um2
     "via3.1": 0.20,       # via3 size
     "via3.2": 0.20,       # via3 spacing
     "via3.4": 0.06,       # met3 enclosure of via3
@@ -112,6 +115,7 @@ RULES = {
     "m4.1": 0.30,         # met4 width
     "m4.2": 0.30,         # met4 spacing
     "m4.4a": 0.24,        # met4 area, um2
+    "m4.7": 0.2,          # area of a hole in met4, um2
     "m4.3": 0.065,        # met4 enclosure of via3
     "m4.5b": 0.40,        # met4 spacing to a plate over 3 um wide
     "capm.2a": 0.84,      # capm spacing

@@ -95,3 +95,18 @@ def beside(target):
     for terminal in terminals:
         target.box(terminal.layer, *(nm(value) for value in terminal.box))
     return Net("C", terminals, 1.0)
+
+
+def stepped_strips(offset, current=0.0, width=0.14, length=2, rise=3):
+    """Net A between two met2 strips, the upper one `offset` um right of the lower and `rise` um higher,
+    on a foreign met1 floor.
+
+    The floor keeps the net off met1, so the short way from one strip to the other is a
+    hop along met3 between two via2 arrays about `offset` um apart.
+    """
+    half = width / 2
+    lower = (-half, 0, half, length)
+    upper = (round(offset - half, 3), rise, round(offset + half, 3), rise + length)
+    terminals = (Terminal("met2", lower), Terminal("met2", upper))
+    floor = ("met1", (-4 - half, -3, round(offset + half + 4, 3), rise + length + 3))
+    return canvas(*pads(*terminals), floor), Net("A", terminals, current)

@@ -16,13 +16,13 @@ A MiM capacitor is built from cap_mim_m3_1 units, each a capm plate over met3 wh
 
 A guard ring is a closed tap band round a box, with tap, li and met1 drawn as one band and one row of licons and mcons along its centre line. The contacts are spread evenly along each side, no further apart than the ring's stated pitch and never closer than the mcon pitch (0.36 µm). A contact in a corner would fail licon.7 and li.5, so each side ends 0.36 µm before its last corner and starts at least 0.06 µm past its first (on a 0.29 µm ring, for licon.7), which keeps ct.2 between the two contacts at a corner. Where no even spread of a side fits between the two pitches, its first contact moves on from the corner by as much as the corner's gap allows. A `ptap` ring sits under psdm and an `ntap` ring under nsdm inside an n-well band at least 0.84 µm wide (nwell.1). A `dnw` ring draws the deep n-well under the whole box, an n-well band across its edge (1.03 µm inside and 0.40 µm outside, nwell.6 and nwell.5a) with an ntap ring on its net, and a ptap ring 0.13 µm inside the n-well (difftap.11) on the isolated p-well's own net. The ring cells put a MOS array inside each kind, 0.505 µm clear of the ring's hole so that the implants of one type keep their spacing, and join the array's body rail to the ring on met1. In `ring_ntap` one n-well covers the pfet and its ring. In `ring_dnw` the nfet's body is its source, S, which is also the net of the inner ptap ring, and the n-well ring is on VDD. Extraction gives a dummy whose diffusion and gate are all on S the whole diffusion of S, as it does for a mirror's rail, so the extracted junction area of S in `ring_dnw` reads high.
 
-A cell built from other cells is an assembly. It places library cells as child instances, and the router draws the nets between them. Each net comes with its terminals, which are pin boxes of the children, and with its DC current at the worst corner. A wire is max(minimum width, I/J) wide, rounded up to 10 nm, where J is the limit of the kit's technology LEF (DCCURRENTDENSITY AVERAGE in `sky130_fd_sc_hd__nom.tlef`, read at run time) divided by 3.1. The LEF states its limits at a 90 °C junction, and Black's equation with E_a = 0.8 eV and a current exponent of 2 gives 3.08 from there to 125 °C. That leaves 0.90 mA/µm on met1 and met2 and 2.19 mA/µm on met3 and met4, so 2 mA takes 2.22 µm of met1. Each via is a square array of at least I/I_cut cuts (0.094 mA per via cut and 0.155 mA per via2 or via3 cut), on a pad as wide as the wider of its two wires and at least as large as the cuts' enclosure and the metals' least area need.
+A cell built from other cells is an assembly. It places library cells as child instances, which keep their library names in the GDS, and the router draws the nets between them. Its netlist carries each part's subcircuit and then its own, which instantiates them. Each net comes with its terminals, which are pin boxes of the children, and with its DC current at the worst corner. A wire is max(minimum width, I/J) wide, rounded up to 10 nm, where J is the limit of the kit's technology LEF (DCCURRENTDENSITY AVERAGE in `sky130_fd_sc_hd__nom.tlef`, read at run time) divided by 3.1. The LEF states its limits at a 90 °C junction, and Black's equation with E_a = 0.8 eV and a current exponent of 2 gives 3.08 from there to 125 °C. That leaves 0.90 mA/µm on met1 and met2 and 2.19 mA/µm on met3 and met4, so 2 mA takes 2.22 µm of met1. Each via is a square array of at least I/I_cut cuts (0.094 mA per via cut and 0.155 mA per via2 or via3 cut), on a pad as wide as the wider of its two wires and at least as large as the cuts' enclosure and the metals' least area need.
 
-The router runs A* on one 0.1 µm grid that the four layers share. met1 and met3 run only in x and met2 and met4 only in y, a step costs one pitch and a via ten. Every metal shape already drawn belongs to the net whose terminal it reaches, through vias if need be, or to no net. Everything that is not the net's own is an obstacle grown by half the wire plus the kit's spacing, which is 0.28 µm on met1 and met2 and 0.40 µm on met3 and met4 beside metal over 3 µm wide, and MiM plates keep met3 1.34 µm away (capm.11). A wire may run into its own net's metal, or pass it at the spacing, but never run along it any closer, because the gap would be a notch. Where a wire overlaps its own metal by a sliver or runs beside it, the merged metal is checked with klayout.db for gaps under the spacing, and, round metal over 3 µm wide, for Magic's rule on the metal within the wide spacing of it (met1.3a), which also catches small jogs. A wire lands on a terminal by overlapping its box along each axis by the wire's width, or by the box's where that is less, short of one grid pitch at most, so the current enters through the full wire and a thin strap is covered across its whole width. The search also carries the via layer last taken and the steps still to go before that layer may be taken again, so a short hop over an obstacle cannot put two cut arrays of one layer on top of each other. Nets are routed in order of falling current and then by name, so the order in which they are given does not matter. A net with several terminals grows from its first terminal to the nearest one not yet reached. Nothing is drawn until every net has its route, and a net that cannot be routed raises an error that names the net and the terminal, either one with no free point for its wire or one that no path reaches.
+The router runs A* on one 0.1 µm grid that the four layers share. met1 and met3 run only in x and met2 and met4 only in y, a step costs one pitch and a via ten. Every metal shape already drawn belongs to the net whose terminal it reaches, through vias if need be, or to no net. Everything that is not the net's own is an obstacle grown by half the wire plus the kit's spacing, which is 0.28 µm on met1 and met2 and 0.40 µm on met3 and met4 beside metal over 3 µm wide, and MiM plates keep met3 1.34 µm away (capm.11). A wire may run into its own net's metal, or pass it at the spacing, but never run along it any closer, because the gap would be a notch. Where a wire overlaps its own metal near an edge or runs beside it, the merged metal is checked with klayout.db as the two decks check it: edges of metal over 3 µm wide keep the wide spacing from every other edge, the metal within that spacing of it keeps it too (Magic's met1.3a, which catches small jogs), other edges keep the plain spacing, and no hole is smaller than the kit allows (m1.7). Each via keeps its pads and cuts clear of the via that the path last came through: the search carries that via's layer and the steps run since, and a run never turns back. A wire lands on a terminal by overlapping its box along each axis by the wire's width, or by the box's where that is less, short of one grid pitch at most, so the current enters through the full wire and a thin strap is covered across its whole width. Nets are routed in order of falling current and then by name, so the order in which they are given does not matter. A net with several terminals grows from its first terminal to the nearest one not yet reached. Nothing is drawn until every net has its route, and a net that cannot be routed raises an error that names the net and the terminal, either one with no free point for its wire or one that no path reaches.
 
-The router does not rip up a route to make room for a later net, so a wide net routed first can shut a narrow one out. It does not check the least area of a hole in one net's metal (m1.7), and it keeps a wire of a MiM plate's own net from the capacitor only where the wire does not join the plate. A pin hemmed in at the spacing on its own layer, such as A1 of `res_ratio`, cannot be reached, because met2 runs only vertically and no via pad fits on it. The sign-off's DRC is the check on the routes, and `studies/sweep` takes the router to the edges of its limits.
+The router does not rip up a route to make room for a later net, so a wide net routed first can shut a narrow one out. It keeps a wire of a MiM plate's own net from the capacitor only where the wire does not join the plate. A pin hemmed in at the spacing on its own layer, such as A1 of `res_ratio`, cannot be reached, because met2 runs only vertically and no via pad fits on it. A wire must overlap a terminal by a minimum width, so a strap under 0.24 µm wide whose centre line falls between grid points has no landing for a 0.14 µm wire, and the error says so. The sign-off's DRC is the check on the routes, `studies/sweep` takes the router to the edges of its limits, and `studies/route_probe` puts it on small adversarial layouts.
 
-`tests/test_route.py` builds small layouts in memory (`tests/cases/route_layouts.py`) and checks the width steps, the routing order with the currents given both ways round, the spacing kept from foreign walls, refused and unroutable inputs, the via arrays against their hand-counted cuts, and `route_demo` itself, with a connectivity check of its own that joins merged metal through the cuts.
+`tests/test_route.py` builds small layouts in memory (`tests/cases/route_layouts.py`) and checks the width steps, the routing order with the currents given both ways round, the spacing kept from foreign walls, refused and unroutable inputs, the via arrays against their hand-counted cuts, and `route_demo` itself, with a connectivity check of its own that joins merged metal through the cuts. `tests/test_route_rules.py` holds the via rule and the merged-metal check to their limits (pads that abut or keep the spacing, one grid step either side, the cut distance of one via layer, slivers, metal made wide by merging, a slot closed into a hole and a thin strap off the grid), and routes short hops between met2 strips, whose drawn metal it checks for gaps under the spacing.
 
 The netlist lists every finger as its own kit device in drawing order, dummies included, with the diffusion area and perimeter that each finger shares. A perimeter runs round its whole region, gate edge included, because the kit's models set `permod = 1` and subtract the gate width themselves. The dummies' outer diffusion is on the body rather than on the finger's net because Magic gives a device whose source and drain are one net the whole net's diffusion on top of every other device's share, which would inflate that net's capacitance in the extracted netlist.
 
@@ -87,7 +87,7 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 
 | Cell | Parts | Routed nets | Ports | Size |
 |---|---|---|---|---|
-| `route_demo` | `mirror_n` at (0, 0) and `res_ratio` at (22, 0) µm | VSS at 2.0 mA, IN at 0.4 mA | REF, OUT, VSS, A2, B2, A3, B3 | 38.16 × 12.26 µm |
+| `route_demo` | `mirror_n` at (0, 0) and `res_ratio` at (22, 0) µm | VSS at 2.0 mA, IN at 0.4 mA | REF, OUT, VSS, A2, B2, A3, B3 | 38.16 × 12.36 µm |
 
 The sizes come from the GDS built on commit 973d0d8 and the contact counts from `islib.ring.contact_centres` on the same commit. `tests/test_ring_params.py` counts the contacts of `ring_ptap` by hand (9 and 11 a side).
 
@@ -126,6 +126,7 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 |---|---|---|
 | `mim_spacing_cut` | draws the units of a single MiM capacitor 0.80 µm apart, 40 nm under capm.2a | drc, as capm.2a on `mim_dcblock` |
 | `ring_gap` | leaves out the right-hand side of every band that a guard ring draws | `make check-rings`, whose message names the gap in each ring cell |
+| `route_not_derated` | takes the technology LEF's current limits as they stand at 90 °C, without the 3.1 for 125 °C, so routed wires come out about a third as wide | `tests/test_route.py`, as the widths of `route_demo`'s wires |
 | `licon_space_raised` | raises licon.2 in `islib/tech.py` from 0.17 to 0.19 µm | `tests/test_rules.py`, as licon.2 against the KLayout deck and as short licon columns in `tests/test_mos_layout.py` |
 
 ## Rule values
@@ -143,4 +144,4 @@ Every rule value in `islib/tech.py` is held to the kit's own decks at test time.
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
 | `doc/` | the design review table |
-| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction) and `review2` (device runs for the second design review) |
+| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts) and `review2` (device runs for the second design review) |
