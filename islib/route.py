@@ -361,17 +361,15 @@ class Search:
             grid = self.grid
             i0, j0 = divmod(min(first, last), grid.ny)
             i1, j1 = divmod(max(first, last), grid.ny)
-            run = kdb.Box(grid.x(i0) - half, grid.y(j0) - half, grid.x(i1) + half, grid.y(j1) + half)
+            run = kdb.Region(kdb.Box(grid.x(i0) - half, grid.y(j0) - half, grid.x(i1) + half, grid.y(j1) + half))
             if pad:
                 x, y = grid.x(first // grid.ny), grid.y(first % grid.ny)
-                run = run + kdb.Box(x - pad, y - pad, x + pad, y + pad)
+                run.insert(kdb.Box(x - pad, y - pad, x + pad, y + pad))
             layer = LAYERS[k]
             space, wide = rule(SPACE[layer]), rule(WIDE_SPACE[layer])
-            window = run.enlarged(2 * wide, 2 * wide)
+            window = run.bbox().enlarged(2 * wide, 2 * wide)
             # whole pieces of the net's own metal, so that no piece is cut short at the window
-            metal = self.own[k].interacting(kdb.Region(window)) + kdb.Region(run)
-            if pad:
-                metal.insert(kdb.Box(x - pad, y - pad, x + pad, y + pad))
+            metal = self.own[k].interacting(kdb.Region(window)) + run
             hole = round(RULES[HOLE[layer]] * 1e6)
             ahead = None
             if going and first != last:
@@ -640,10 +638,10 @@ class Search:
                     # Where it overlaps that metal near an edge, the merged metal decides,
                     # which also finds a slot that the run would close into a small hole.
                     touching = wire.over[index] or wire.over[next_index]
-                    if along[index] or along[next_index] or wire.corner[index] or wire.corner[next_index]:
-                        if not touching or not self.run_fits(key, next_index, parent, decode):
-                            continue
-                    elif touching and (wire.near(index) or wire.near(next_index)) and not self.run_fits(
+                    if not touching and (along[index] or along[next_index]
+                                         or wire.corner[index] or wire.corner[next_index]):
+                        continue
+                    if touching and (wire.near(index) or wire.near(next_index)) and not self.run_fits(
                             key, next_index, parent, decode):
                         continue
                 total = here + step

@@ -143,6 +143,19 @@ def test_run_beside_own_metal_keeps_the_spacing(gap, kept):
     assert fits(search, 1000, 5000, 1200, 140) is kept
 
 
+@pytest.mark.parametrize("gap, kept", [(50, False), (135, False), (140, True)])
+def test_run_from_a_via_pad_keeps_the_spacing_beyond_the_pad(gap, kept):
+    # A 0.14 um run from a 0.32 um via pad at x 1 um: own metal lies below the run from
+    # x 3 um on, where the pad is far behind, so only the run's own edge counts.
+    search = own_search((3000, 0, 6000, 1130 - gap))
+    grid = search.grid
+
+    def point(x):
+        return (x - grid.x0) // grid.pitch * grid.ny + (1200 - grid.y0) // grid.pitch
+
+    assert search.fits(0, 70, point(1000), point(5000), pad=160) is kept
+
+
 # A strap along x with a column standing on it at x 1.55 to 1.85 um, and a run whose left
 # edge is at x 2.05 um and whose top edge, at 0.35 um, ends `sliver` nm above the strap's.
 # The sliver leaves a notch 0.20 um wide between the run and the column, which Magic
