@@ -19,4 +19,4 @@ For each routed layout the script also joins the merged metal through the cuts, 
 
 ## Result
 
-In the `make route-probe` run on commit f084d9d, 67 cases routed, the seven above were refused as marked, and all 57 routed layouts and all 10 routed assemblies passed DRC, the assemblies LVS too. The slowest case, a 3.5 mA wire over a rail with columns (`o_rail_columns_3p5ma`), took 6.7 s to route. The first run of the probe, on the router of commit e5f0f1f, found five faults that are mended now and that `tests/test_route_rules.py` holds: a path that stepped back and forth until the via rule lapsed, two arrays of one via layer whose pads on their other metal sat 0.08 µm apart, metal made wide only by merging held to the plain spacing, a wire that closed a slot into a hole under m1.7, and the front of a run taken for an edge beside the net's own metal. PEX, LEF and LVS of the bare layouts were not run.
+In the `make route-probe` run on commit 4ba1988, 67 cases routed, the seven above were refused as marked, and all 57 routed layouts and all 10 routed assemblies passed DRC, the assemblies LVS too. The slowest case, a 3.5 mA wire over a rail with columns (`o_rail_columns_3p5ma`), took 7.9 s to route (6.7 s in a run on commit f084d9d). The first run of the probe, on the router of commit e5f0f1f, found five faults that are mended now and that `tests/test_route_rules.py` holds: a path that stepped back and forth until the via rule lapsed, two arrays of one via layer whose pads on their other metal sat 0.08 µm apart, metal made wide only by merging held to the plain spacing, a wire that closed a slot into a hole under m1.7, and the front of a run taken for an edge beside the net's own metal. PEX, LEF and LVS of the bare layouts were not run.
