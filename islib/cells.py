@@ -1,11 +1,12 @@
 """The library's test cells, each a dataclass with its generator and writers."""
 
-from islib import assembly, inverter, lef, mim, mirror, mos, resistor, ring, spice
+from islib import assembly, inverter, lef, mim, mirror, mos, pnp, resistor, ring, spice
 from islib.assembly import Assembly, Link, Part
 from islib.inverter import InverterPair
 from islib.mim import MimArray
 from islib.mirror import Mirror
 from islib.mos import Mos
+from islib.pnp import PnpArray
 from islib.resistor import ResistorArray
 from islib.ring import GuardedMos
 
@@ -16,6 +17,7 @@ CELLS = {
     "mos_p_l030": Mos("pfet_01v8", w=5, l=0.3, fingers=4),
     "mos_n_m2": Mos("nfet_01v8", w=2, l=0.15, fingers=3, multiplier=2),
     "mos_p_f3": Mos("pfet_01v8", w=1, l=0.15, fingers=3, dummies=2),
+    "mos_n_w4": Mos("nfet_01v8", w=4, l=0.15, fingers=24, gate_ends=2),
     "inverter": InverterPair(Mos("nfet_01v8", w=1, l=0.15, fingers=2),
                              Mos("pfet_01v8", w=2, l=0.15, fingers=2)),
     "inverter_m1": InverterPair(Mos("nfet_01v8", w=4, l=0.15, fingers=41),
@@ -29,6 +31,8 @@ CELLS = {
     "ring_ptap": GuardedMos(Mos("nfet_01v8", w=2, l=0.15, fingers=4), "ptap"),
     "ring_ntap": GuardedMos(Mos("pfet_01v8", w=2, l=0.15, fingers=4), "ntap"),
     "ring_dnw": GuardedMos(Mos("nfet_01v8", w=2, l=0.15, fingers=4), "dnw"),
+    "pnp_1x8": PnpArray(emitter=0.68),
+    "pnp_1x8_w340": PnpArray(emitter=3.4),
 }
 
 # The router's test cell: IN is fed 0.4 mA, so OUT sinks 1.6 mA at the mirror's 1:4 ratio
@@ -49,7 +53,7 @@ def _draw_assembly(cell, name):
 
 DRAW = {Mos: mos.draw, Mirror: mirror.draw, InverterPair: inverter.draw,
         ResistorArray: resistor.draw, MimArray: mim.draw,
-        GuardedMos: ring.draw_guarded, Assembly: _draw_assembly}
+        GuardedMos: ring.draw_guarded, PnpArray: pnp.draw, Assembly: _draw_assembly}
 
 
 def ports(name):

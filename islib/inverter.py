@@ -26,6 +26,9 @@ class InverterPair:
             value = getattr(self, field)
             if not isinstance(value, Mos) or not value.device.startswith(want):
                 raise ValueError(f"{field}: {value!r} is not a {want} Mos")
+            if value.gate_ends != 1:
+                raise ValueError(f"{field}: gate_ends is {value.gate_ends}, but an inverter's sources run "
+                                 f"down to its rail, so its gate is strapped at one end only")
         if self.n.kit != self.p.kit:
             raise ValueError(f"p: kit {self.p.kit!r} differs from the nfet's {self.n.kit!r}")
         check_choice("gates", self.gates, GATES)

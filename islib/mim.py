@@ -7,7 +7,7 @@ import klayout.db as kdb
 from islib import tech
 from islib.draw import Canvas, cut_positions, nm, rule
 from islib.params import check_int, snapped_length
-from islib.placement import MAX_UNITS, place
+from islib.placement import MAX_UNITS, numbered, place
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -92,13 +92,9 @@ class MimArray:
 
     def instances(self):
         lines = []
-        counts = {}
-        for row in self.grid:
-            for label in row:
-                number = counts.get(label, 0)
-                counts[label] = number + 1
-                top, bottom = self.nets(label)
-                lines.append(f"X{label}{number} {top} {bottom} {MODEL} w={self.w:.6g} l={self.l:.6g}")
+        for label, number in numbered(self.grid):
+            top, bottom = self.nets(label)
+            lines.append(f"X{label}{number} {top} {bottom} {MODEL} w={self.w:.6g} l={self.l:.6g}")
         return lines
 
 

@@ -1,6 +1,9 @@
 """MOS finger array: the Mos dataclass and its klayout.db generator."""
 
-from dataclasses import dataclass
+import math
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
 
 import klayout.db as kdb
 
@@ -10,6 +13,11 @@ from islib.params import check_choice, check_int, snapped_length
 
 # Straps and the body rail are one width of met1 until the router sizes them by current.
 STRAP_NM = 320
+
+# The met1 bars that join a two-ended gate's straps at the array's ends. At 0.5 um each
+# bar of mos_n_w4 is 11.9 squares (1.49 ohm), and the pair 0.74 ohm in series with the
+# bottom end only, against 12.5 ohm for the fingers by hand.
+END_BAR_NM = 500
 
 
 def check_device(cell):
@@ -31,12 +39,14 @@ class Mos:
     multiplier: int = 1
     dummies: int = 1
     kit: str = tech.KIT
+    gate_ends: int = 1
 
     def __post_init__(self):
         check_device(self)
         check_int("fingers", self.fingers, 1, 200)
         check_int("multiplier", self.multiplier, 1, 64)
         check_int("dummies", self.dummies, 1, 4)
+        check_int("gate_ends", self.gate_ends, 1, 2)
 
     @property
     def model(self):
@@ -70,7 +80,7 @@ class Mos:
         gates = ["B" if self.is_dummy(index) else "G" for index in range(self.gates)]
         labels = ["MD" if net == "B" else "M" for net in gates]
         return Plan(self.device, self.w, self.l, tuple(region_nets(self)), tuple(gates), tuple(labels),
-                    body="B", source="S", straps=(("D", "met1"),))
+                    body="B", source="S", straps=(("D", "met1"),), gate_ends=self.gate_ends)
 
 
 def region_nets(mos: Mos):
@@ -93,6 +103,8 @@ class Plan:
     beside it runs down on li to the tap. Regions on the source net run down on met1, to
     their own strap or, when the source is the body, to the body rail. Every other region
     runs up on met1 to its net's strap, or into the gate strap when its net is the gate's.
+    With two gate ends the active fingers also run down to a bar under a second gate strap
+    below the source strap, which met1 bars at both ends of the array join to the top one.
     """
 
     device: str
@@ -104,6 +116,14 @@ class Plan:
     body: str
     source: str
     straps: tuple       # (net, metal) of each strap above the strip, upwards
+    gate_ends: int = 1
+
+    def __post_init__(self):
+        check_int("gate_ends", self.gate_ends, 1, 2)
+        if self.gate_ends == 2 and self.source == self.body:
+            raise ValueError(f"gate_ends: 2 needs a source strap, but the source {self.source} is the "
+                             f"body here and its columns run down to the body rail, through the "
+                             f"bottom gate strap's row")
 
     @property
     def model(self):
@@ -185,6 +205,7 @@ class Rows:
     straps: tuple       # one (bottom, top) per strap above the strip
     gate: tuple
     source: tuple       # None when the source runs to the body rail
+    bottom_gate: tuple  # None with one gate end
     dummy_contact: tuple
     implant: int        # where the diffusion's implant meets the tap's
     tap: tuple
@@ -224,21 +245,43 @@ def rows(plan: Plan, strip: Strip) -> Rows:
     if plan.is_p:
         clearance = max(clearance, implant_gap + rule("licon.9"))
     dummy_contact = (-clearance - licon, -clearance)
+
+    # Bottom gate strap under the source strap. Its bar keeps its npc npc.2 clear of the
+    # dummy contacts' npc, which lies beside the active fingers and cannot merge with it.
+    bottom_gate = None
+    poly_licons = [dummy_contact]
+    if plan.gate_ends == 2:
+        highest_licon = min(dummy_contact[0] - 2 * rule("licon.15") - rule("npc.2"),
+                            dummy_contact[0] - 2 * rule("licon.8a") - rule("poly.2"),
+                            dummy_contact[0] - rule("li.3"))
+        if plan.is_p:
+            highest_licon = min(highest_licon, -implant_gap - rule("licon.9"))
+        top = min(source[0] - space, highest_licon - licon // 2 + strap // 2)
+        bottom_gate = (top - strap, top)
+        poly_licons.append(bar_contact(bottom_gate))
+    lowest_poly_licon = min(bottom for bottom, _ in poly_licons)
+
     if plan.is_p:
         implant = -implant_gap
     else:
-        implant = min(-implant_gap, dummy_contact[0] - rule("licon.9"))
+        implant = min(-implant_gap, lowest_poly_licon - rule("licon.9"))
 
-    # Body tap under the body rail, as high as the rail, the implants and the dummy
+    # Body tap under the body rail, as high as the rail, the implants and the poly
     # contacts allow. Across the row the tap encloses its licons as a diffusion would.
     tap_half = licon // 2 + rule("licon.5c")
-    lowest_metal = source[0] if source else metal[0]
+    lowest_metal = next(row[0] for row in (bottom_gate, source, metal) if row)
     tap_top = min(lowest_metal - space - strap // 2 + tap_half,
                   implant - max(rule("n/psd.5b"), rule("n/psd.7")),
-                  dummy_contact[0] - rule("licon.14"))
+                  lowest_poly_licon - rule("licon.14"))
     tap_middle = tap_top - tap_half
-    return Rows(contacts, metal, tuple(straps), gate, source, dummy_contact, implant,
+    return Rows(contacts, metal, tuple(straps), gate, source, bottom_gate, dummy_contact, implant,
                 (tap_middle - tap_half, tap_top), (tap_middle - strap // 2, tap_middle + strap // 2))
+
+
+def bar_contact(strap):
+    """Bottom and top of the poly contacts in the middle of a gate strap row."""
+    middle = (strap[0] + strap[1]) // 2
+    return (middle - rule("licon.1") // 2, middle + rule("licon.1") // 2)
 
 
 def _poly_bar(canvas, centres, bottom, top):
@@ -318,19 +361,43 @@ def _straps(canvas, plan, strip, rows):
     return boxes
 
 
+def end_bars(plan, strip, rows):
+    """The met1 bars that join the two gate straps, outside every other met1 shape, as boxes."""
+    wired = [x for index, x in enumerate(strip.columns) if plan.route(index) != "tap"]
+    gap = strap_reach() + rule("m1.2")
+    left, right = wired[0] - gap, wired[-1] + gap
+    return (kdb.Box(left - END_BAR_NM, rows.bottom_gate[0], left, rows.gate[1]),
+            kdb.Box(right, rows.bottom_gate[0], right + END_BAR_NM, rows.gate[1]))
+
+
 def _gate_strap(canvas, plan, strip, rows):
-    """Active fingers up to a contacted poly bar under the gate strap; returns the strap."""
-    middle = (rows.gate[0] + rows.gate[1]) // 2
+    """Active fingers up to a contacted poly bar under the gate strap; returns the strap.
+
+    With two gate ends the fingers run on down to a second bar under the bottom strap, and
+    both straps reach out to the end bars.
+    """
+    ends = [rows.gate] + ([rows.bottom_gate] if rows.bottom_gate else [])
     half = rule("licon.1") // 2
+    middles = [(row[0] + row[1]) // 2 for row in ends]
+    bottom = middles[1] if rows.bottom_gate else -rule("poly.8")
     for index in plan.active:
         left = strip.gate_left[index]
-        canvas.box("poly", left, -rule("poly.8"), left + strip.gate, middle)
+        canvas.box("poly", left, bottom, left + strip.gate, middles[0])
     centres = [strip.centre(index) for index in plan.active]
-    bar = _poly_bar(canvas, centres, middle - half, middle + half)
-    for x in centres:
-        canvas.cuts("mcon", x - half, middle - half, x + half, middle + half)
-    canvas.box("met1", bar[0], rows.gate[0], bar[2], rows.gate[1])
-    return kdb.Box(bar[0], rows.gate[0], bar[2], rows.gate[1])
+    straps = []
+    for row, middle in zip(ends, middles):
+        bar = _poly_bar(canvas, centres, middle - half, middle + half)
+        for x in centres:
+            canvas.cuts("mcon", x - half, middle - half, x + half, middle + half)
+        canvas.box("met1", bar[0], row[0], bar[2], row[1])
+        straps.append(kdb.Box(bar[0], row[0], bar[2], row[1]))
+    if rows.bottom_gate:
+        bars = end_bars(plan, strip, rows)
+        for row in ends:
+            canvas.box("met1", bars[0].left, row[0], bars[1].right, row[1])
+        for box in bars:
+            canvas.box("met1", box.left, box.bottom, box.right, box.top)
+    return straps[0]
 
 
 def _dummy_gates(canvas, plan, strip, rows):
@@ -402,3 +469,105 @@ def draw(mos: Mos, name: str) -> Canvas:
         canvas.port(net, *terminals[net])
     canvas.move_to_origin()
     return canvas
+
+
+# Poly figures in the extract section of Magic's tech file, in milliohms per square and per
+# contact. The section gives each corner variant its own block, and the nominal figures are
+# those of the default variant, ().
+POLY_SHEET = re.compile(r"^\s*resist\s+\(allpolynonres\)/active\s+(\S+)\s*$", re.MULTILINE)
+POLY_CONTACT = re.compile(r"^\s*contact\s+pc,xpc\s+(\S+)\s*$", re.MULTILINE)
+EXTRACT_SECTION = re.compile(r"^extract\s*$(.*?)^end\s*$", re.MULTILINE | re.DOTALL)
+VARIANTS = re.compile(r"^\s*variants\s+(.*?)\s*$", re.MULTILINE)
+
+
+def magic_tech(kit=tech.KIT):
+    return tech.pdk_root() / kit / "libs.tech" / "magic" / f"{kit}.tech"
+
+
+def poly_figures(path):
+    """Poly sheet resistance (ohm/sq) and one licon on poly (ohm), from Magic's tech file."""
+    section = EXTRACT_SECTION.search(Path(path).read_text())
+    if not section:
+        raise ValueError(f"{path}: no extract section")
+    parts = VARIANTS.split(section.group(1))
+    nominal = "\n".join([parts[0]] + [block for names, block in zip(parts[1::2], parts[2::2])
+                                      if names == "*" or "()" in names.split(",")])
+    figures = []
+    for name, pattern in (("poly sheet resistance", POLY_SHEET), ("poly contact resistance", POLY_CONTACT)):
+        found = set(pattern.findall(nominal))
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} values of the {name} in the default variant, not 1")
+        value = found.pop()
+        if not value.isdigit() or int(value) == 0:
+            raise ValueError(f"{path}: {name} {value!r} is not a whole number of milliohms")
+        figures.append(int(value) / 1000)
+    return tuple(figures)
+
+
+@dataclass(frozen=True)
+class GateFinger:
+    """One active finger's poly in um: its W and L, and the run from the diffusion's edge to
+    the near edge of the bar's contact at the top and at the bottom."""
+
+    w: float
+    l: float
+    top: float
+    bottom: float
+
+
+def gate_finger(mos: Mos) -> GateFinger:
+    """The finger as the generator draws it with two gate ends; the top end is the same with one."""
+    if not isinstance(mos, Mos):
+        raise ValueError(f"mos: {mos!r} is not a Mos")
+    plan = replace(mos.plan(), gate_ends=2)
+    layout = strip(plan.w, plan.l, len(plan.gates))
+    heights = rows(plan, layout)
+    top = bar_contact(heights.gate)[0] - layout.width
+    bottom = -bar_contact(heights.bottom_gate)[1]
+    return GateFinger(layout.width / 1000, layout.gate / 1000, top / 1000, bottom / 1000)
+
+
+@dataclass(frozen=True)
+class GateResistance:
+    """Gate resistance of an array in ohm, and the part of it that the fingers' own channel
+    width gives, with the gate contacted at the top end and at both ends."""
+
+    one_end: float
+    two_ends: float
+    distributed_one_end: float
+    distributed_two_ends: float
+
+
+def two_end_finger(top, bottom, line):
+    """One finger fed at both ends, through `top` and `bottom` ohm, along a line of `line` ohm.
+
+    The gate current is drawn evenly along the line. The top feeds the share
+    f = (bottom + line/2) / (top + bottom + line), and the mean drop along the line, per ampere,
+    is f top + f line/2 - line/6. With equal ends R that is (R + line/6)/2.
+    """
+    share = (bottom + line / 2) / (top + bottom + line)
+    return share * top + share * line / 2 - line / 6
+
+
+def _check_ohms(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name}: {value!r} is not a resistance above 0 ohm")
+
+
+def gate_resistance(mos: Mos, sheet, contact) -> GateResistance:
+    """Gate resistance of the array by hand, from the poly's sheet resistance (ohm/sq) and one
+    licon on poly (ohm).
+
+    Each finger is a line of R_w = sheet W/L, reached through its poly's run to the bar (R_e,
+    L wide) and one licon (R_c). From the top alone a finger gives R_c + R_e + R_w/3, and the
+    fingers are in parallel. The two-end figure is that of the same array drawn with two ends,
+    whatever `mos.gate_ends` is. The straps, mcons and the bars' own poly are left out.
+    """
+    _check_ohms("sheet", sheet)
+    _check_ohms("contact", contact)
+    finger = gate_finger(mos)
+    line = sheet * finger.w / finger.l
+    top = contact + sheet * finger.top / finger.l
+    bottom = contact + sheet * finger.bottom / finger.l
+    return GateResistance((top + line / 3) / mos.active, two_end_finger(top, bottom, line) / mos.active,
+                          line / 3 / mos.active, two_end_finger(0, 0, line) / mos.active)

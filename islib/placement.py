@@ -84,15 +84,17 @@ def _common_centroid(a, b, rows):
     return grid
 
 
-def place(ratio, pattern, dummies=1, rows=1):
+def place(ratio, pattern, dummies=1, rows=1, ring=False):
     """Rows of labels for `ratio` units of A and B, with `dummies` D at both ends of every row.
 
+    With `ring`, as many rows of D below and above close a ring of dummies round the units.
     A ratio that the pattern cannot hold exactly is refused, never rounded.
     """
     _check_ratio(ratio)
     check_choice("pattern", pattern, PATTERNS)
     check_int("dummies", dummies, 1, 4)
     check_int("rows", rows, 1, MAX_UNITS)
+    _check_ring(ring)
     a, b = ratio
     if pattern == "interdigitated":
         if rows != 1:
@@ -101,8 +103,26 @@ def place(ratio, pattern, dummies=1, rows=1):
     else:
         units = _common_centroid(a, b, rows)
     placed = tuple(tuple(["D"] * dummies + row + ["D"] * dummies) for row in units)
-    check_pattern(placed, pattern, dummies, ratio)
+    if ring:
+        closing = (("D",) * len(placed[0]),) * dummies
+        placed = closing + placed + closing
+    check_pattern(placed, pattern, dummies, ratio, ring)
     return placed
+
+
+def _check_ring(ring):
+    if not isinstance(ring, bool):
+        raise ValueError(f"ring: {ring!r} is not True or False")
+
+
+def numbered(rows):
+    """Each label of the rows in order, with its count among the labels before it."""
+    counts = {}
+    for row in rows:
+        for label in row:
+            number = counts.get(label, 0)
+            counts[label] = number + 1
+            yield label, number
 
 
 def _centroid(rows, label):
@@ -121,24 +141,35 @@ def _runs(row):
     return runs
 
 
-def check_pattern(rows, pattern, dummies, ratio=None):
+def check_pattern(rows, pattern, dummies, ratio=None, ring=False):
     """Hold placed rows to their pattern's rule and return the unit counts (A, B).
 
-    Every row carries `dummies` D at each end and none inside. Common centroid needs equal
-    centroids of A and B in x and in y. Interdigitated is one row in which no unit of the
-    smaller device touches another and the larger device's runs differ by at most one,
-    with equal centroids wherever the counts allow a mirror-symmetric row.
+    Every row carries `dummies` D at each end and none inside. With `ring`, the first and
+    last `dummies` rows are all D as well. Common centroid needs equal centroids of A and B
+    in x and in y. Interdigitated is one row in which no unit of the smaller device touches
+    another and the larger device's runs differ by at most one, with equal centroids
+    wherever the counts allow a mirror-symmetric row.
     """
     check_choice("pattern", pattern, PATTERNS)
     check_int("dummies", dummies, 1, 4)
+    _check_ring(ring)
     if not isinstance(rows, (tuple, list)) or not rows:
         raise ValueError(f"rows: {rows!r} holds no row")
+    if ring:
+        if len(rows) <= 2 * dummies:
+            raise ValueError(f"rows: {len(rows)} rows leave none inside a ring of {dummies} dummy rows")
+        for number in list(range(dummies)) + list(range(len(rows) - dummies, len(rows))):
+            row = rows[number]
+            if not isinstance(row, (tuple, list)) or set(row) != {"D"} or len(row) != len(rows[dummies]):
+                raise ValueError(f"row {number}: {row!r} is not a full row of dummies closing the ring")
+        rows = rows[dummies:len(rows) - dummies]
+    first = dummies if ring else 0
     width = None
-    for number, row in enumerate(rows):
+    for number, row in enumerate(rows, first):
         if not isinstance(row, (tuple, list)) or any(label not in ("A", "B", "D") for label in row):
             raise ValueError(f"row {number}: {row!r} is not a row of A, B and D")
         if width is not None and len(row) != width:
-            raise ValueError(f"row {number}: {len(row)} places against {width} in row 0")
+            raise ValueError(f"row {number}: {len(row)} places against {width} in row {first}")
         width = len(row)
         ends = list(row[:dummies]) + list(row[len(row) - dummies:])
         inner = row[dummies:len(row) - dummies]

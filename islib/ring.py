@@ -152,7 +152,7 @@ def corner_offsets(width):
     return near, far
 
 
-def _spread(length, pitch):
+def spread(length, pitch):
     """Offsets of evenly spread contacts from 0 to `length`, both ends included.
 
     The fewest positions on the grid whose gaps are at most `pitch` and at least the mcon
@@ -183,7 +183,7 @@ def side_offsets(length, width, pitch):
     near, far = corner_offsets(width)
     for start in range(near, pitch - far + 1, NM_GRID):
         try:
-            return [start + offset for offset in _spread(length - start - far, pitch)]
+            return [start + offset for offset in spread(length - start - far, pitch)]
         except ValueError:
             continue
     raise ValueError(f"pitch: a side of {length / 1000:.3f} um takes no spread of contacts "
@@ -296,7 +296,7 @@ class GuardedMos:
         regions = tuple(self.body if net == "B" else net for net in plan.regions)
         gates = tuple(self.body if net == "B" else net for net in plan.gates)
         return Plan(plan.device, plan.w, plan.l, regions, gates, plan.labels, body=self.body,
-                    source="S", straps=plan.straps)
+                    source="S", straps=plan.straps, gate_ends=plan.gate_ends)
 
     def ring_round(self, box):
         """The ring round an array whose box (nm) is `box`, in the same coordinates."""

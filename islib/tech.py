@@ -40,6 +40,7 @@ LAYERS = {
     "poly_res": (66, 13),
     "rpm": (86, 20),
     "urpm": (79, 20),
+    "pnpid": (82, 44),
 }
 
 # Rule values in um, under their names in the SkyWater SKY130 periphery rules (section
@@ -55,6 +56,7 @@ RULES = {
     "difftap.10": 0.18,   # nwell enclosure of ntap
     "difftap.11": 0.13,   # ptap spacing to nwell
     "nwell.1": 0.84,      # nwell width
+    "nwell.2a": 1.27,     # nwell spacing
     "nwell.5a": 0.40,     # nwell enclosure of dnwell, outside it, periphery rules only
     "nwell.6": 1.03,      # dnwell enclosure of a hole in the nwell
     "poly.2": 0.21,       # poly spacing

@@ -20,6 +20,7 @@ KLAYOUT = {
     "difftap.3": ("difftap.3",),
     "poly.2": ("poly.2",),
     "nwell.1": ("nwell.1",),
+    "nwell.2a": ("nwell.2a",),
     "nwell.6": ("nwell.6",),
     "npc.2": ("npc.2",),
     "n/psd.1": ("nsdm.2", "psdm.2"),

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
@@ -10,6 +12,7 @@ from geometry import gates, region
 from kit_rules import KlayoutDeck, MagicDeck, klayout_deck_path, magic_deck_path
 
 
+ROOT = Path(__file__).resolve().parents[1]
 MOS_CELLS = sorted(name for name, cell in cells.CELLS.items() if isinstance(cell, Mos))
 
 
@@ -292,3 +295,86 @@ def test_judge_marks_a_listed_miss():
 def test_judge_fails_a_listed_miss_that_now_passes():
     with pytest.raises(AssertionError, match="now passes"):
         judge_columns([(1000, 3, 3, 0, 0)], {1000}, 1, 2, "licons")
+
+
+# Gate contacted at both ends of the fingers
+
+def poly_contacts(canvas):
+    """Licons on poly, clear of diffusion and tap."""
+    licons = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("licon")))
+    on_poly = licons.interacting(region(canvas, "poly"))
+    return on_poly.not_interacting(region(canvas, "diff")).not_interacting(region(canvas, "tap"))
+
+
+def label_position(canvas, name):
+    metal, position = labels(canvas)[name]
+    return metal, kdb.Region(kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
+
+
+@pytest.fixture(scope="module")
+def two_ends():
+    return cells.CELLS["mos_n_w4"], cells.draw("mos_n_w4")
+
+
+def test_two_ends_contact_every_active_finger_at_both_ends(two_ends):
+    mos, canvas = two_ends
+    found = gates(canvas)
+    diffusion = region(canvas, "diff").bbox()
+    contacts = [polygon.bbox() for polygon in poly_contacts(canvas).each()]
+    for index, gate in enumerate(found):
+        mine = [box for box in contacts if box.left < gate.right and box.right > gate.left]
+        above = [box for box in mine if box.bottom >= diffusion.top]
+        below = [box for box in mine if box.top <= diffusion.bottom]
+        if mos.is_dummy(index):
+            assert (len(above), len(below)) == (0, 1), index
+        else:
+            assert (len(above), len(below)) == (1, 1), index
+    assert len(contacts) == 2 * mos.active + 2 * mos.dummies
+
+
+def test_two_ends_every_active_finger_reaches_both_bars(two_ends):
+    mos, canvas = two_ends
+    found = gates(canvas)
+    poly = region(canvas, "poly")
+    contacts = poly_contacts(canvas)
+    for index in range(mos.dummies, mos.dummies + mos.active):
+        gate = found[index]
+        band = kdb.Region(kdb.Box(gate.left, -10**9, gate.right, 10**9))
+        pieces = list((poly & band).merged().each())
+        assert len(pieces) == 1, index
+        assert contacts.interacting(kdb.Region(pieces[0])).count() == 2, index
+
+
+def test_two_ends_straps_are_one_met1_net_with_the_gate_label(two_ends):
+    mos, canvas = two_ends
+    metal, at_label = label_position(canvas, "G")
+    assert metal == "met1"
+    gate_metal = region(canvas, "met1").interacting(at_label)
+    assert gate_metal.count() == 1
+    mcons = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("mcon")))
+    bar_mcons = mcons.interacting(poly_contacts(canvas).interacting(
+        kdb.Region(kdb.Box(gates(canvas)[mos.dummies].left, -10**9, gates(canvas)[-mos.dummies - 1].right, 10**9))))
+    assert bar_mcons.count() == 2 * mos.active
+    assert (bar_mcons - gate_metal).is_empty()
+    diffusion = region(canvas, "diff").bbox()
+    assert {box.bottom > diffusion.top for box in (polygon.bbox() for polygon in bar_mcons.each())} == {True, False}
+    for other in ("D", "S", "B"):
+        assert gate_metal.interacting(label_position(canvas, other)[1]).is_empty(), other
+
+
+def test_one_gate_end_draws_no_bottom_bar():
+    mos = cells.CELLS["mos_n"]
+    canvas = cells.draw("mos_n")
+    diffusion = region(canvas, "diff").bbox()
+    below = [polygon.bbox() for polygon in poly_contacts(canvas).each() if polygon.bbox().top <= diffusion.bottom]
+    assert len(below) == 2 * mos.dummies
+    _, at_label = label_position(canvas, "G")
+    gate_metal = region(canvas, "met1").interacting(at_label)
+    assert gate_metal.bbox().bottom > diffusion.top
+
+
+@pytest.mark.parametrize("name", ["mos_n", "mos_p", "mos_n_l030", "mos_p_l030", "mos_n_m2", "mos_p_f3",
+                                  "ring_ptap", "ring_ntap", "ring_dnw"])
+def test_one_gate_end_views_unchanged(name):
+    assert cells.netlist(name) == (ROOT / "cells" / f"{name}.spice").read_text()
+    assert cells.abstract(name) == (ROOT / "lef" / f"{name}.lef").read_text()

@@ -3,7 +3,7 @@ from itertools import combinations
 
 import pytest
 
-from islib.placement import MAX_UNITS, PATTERNS, check_pattern, mirrorable, place
+from islib.placement import MAX_UNITS, PATTERNS, check_pattern, mirrorable, numbered, place
 
 
 def rows_of(*lines):
@@ -286,3 +286,49 @@ def test_sweep(ratio, pattern):
         assert centroid(placed, "A") == centroid(placed, "B")
     if pattern == "interdigitated":
         assert alternates(placed[0])
+
+
+# rings of dummies
+
+def test_ring_closes_the_block_with_dummy_rows():
+    assert place((1, 8), "common_centroid", rows=3, ring=True) == rows_of(
+        "D D D D D", "D B B B D", "D B A B D", "D B B B D", "D D D D D")
+    placed = place((1, 8), "common_centroid", dummies=2, rows=3, ring=True)
+    assert len(placed) == 7 and placed[:2] == placed[-2:] == rows_of("D D D D D D D", "D D D D D D D")
+    assert check_pattern(placed, "common_centroid", 2, (1, 8), ring=True) == (1, 8)
+
+
+@pytest.mark.parametrize("ratio", [(1, 8), (8, 1), (4, 4), (2, 6)])
+def test_ring_keeps_the_centroid(ratio):
+    placed = place(ratio, "common_centroid", rows=2 if sum(ratio) % 2 == 0 else 3, ring=True)
+    assert counts(placed) == ratio
+    assert centroid(placed, "A") == centroid(placed, "B")
+
+
+@pytest.mark.parametrize("rows, dummies, reason", [
+    (rows_of("D D D D D", "D B A B D", "D D B D D"), 1, r"row 2: .* is not a full row of dummies"),
+    (rows_of("D B D D D", "D B A B D", "D D D D D"), 1, r"row 0: .* is not a full row of dummies"),
+    (rows_of("D D D D", "D B A B D", "D D D D"), 1, r"row 0: .* is not a full row of dummies"),
+    (rows_of("D D D D D", "D D D D D"), 1, "rows: 2 rows leave none inside"),
+    (rows_of("D D D D D", "D B A B D", "D D D D D"), 2, "rows: 3 rows leave none inside"),
+    (rows_of("D D D D D", "D B B B D", "D A B B D", "D B B B D", "D D D D D"), 1, "rows: centroid of A"),
+])
+def test_ring_rows_refused(rows, dummies, reason):
+    with pytest.raises(ValueError, match=f"^{reason}"):
+        check_pattern(rows, "common_centroid", dummies, ring=True)
+
+
+def test_block_without_its_ring_is_refused_as_a_ring():
+    with pytest.raises(ValueError, match=r"^row 0: .* is not a full row of dummies"):
+        check_pattern(rows_of("D B B B D", "D B A B D", "D B B B D"), "common_centroid", 1, (1, 8), ring=True)
+
+
+@pytest.mark.parametrize("ring", [1, "yes", None])
+def test_ring_must_be_true_or_false(ring):
+    with pytest.raises(ValueError, match="^ring:"):
+        place((1, 8), "common_centroid", rows=3, ring=ring)
+
+
+def test_numbered_counts_each_label_in_row_order():
+    assert list(numbered(rows_of("D B D", "D A B"))) == [
+        ("D", 0), ("B", 0), ("D", 1), ("D", 2), ("A", 0), ("B", 1)]

@@ -6,7 +6,7 @@ import pytest
 from islib import cells
 from islib.checks.rings import largest_gap, loop_position, perimeter
 from islib.mos import Mos
-from islib.ring import GuardedMos, Ring, _spread, contact_centres, corner_offsets, side_offsets
+from islib.ring import GuardedMos, Ring, contact_centres, corner_offsets, side_offsets, spread
 
 INNER = (0.0, 0.0, 4.0, 3.0)
 NFET = Mos("nfet_01v8", w=2, l=0.15, fingers=2)
@@ -86,9 +86,9 @@ def test_every_side_length_takes_contacts(width, pitch):
 
 def test_spread_refuses_what_cannot_fit():
     with pytest.raises(ValueError, match="length: 0.600 um takes no spread of contacts between 0.36 and 0.5 um"):
-        _spread(600, 500)
+        spread(600, 500)
     with pytest.raises(ValueError, match="negative"):
-        _spread(-5, 500)
+        spread(-5, 500)
 
 
 @pytest.mark.parametrize("width", [0.29, 0.3, 0.41, 1.0])

@@ -15,7 +15,7 @@ from islib.ring import Ring, contact_centres, draw_ring, pin_box
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import ring_layouts  # noqa: E402
 
-RING_CELLS = ("ring_ptap", "ring_ntap", "ring_dnw")
+RING_CELLS = tuple(name for name, cell in cells.CELLS.items() if hasattr(cell, "rings"))
 
 
 @pytest.fixture(scope="module")
@@ -35,6 +35,7 @@ def layout_case(tmp_path, variant):
 
 @pytest.mark.parametrize("name", RING_CELLS)
 def test_ring_cells_pass(built, name):
+    assert {"ring_ptap", "ring_ntap", "ring_dnw", "pnp_1x8", "pnp_1x8_w340"} <= set(RING_CELLS)
     assert check(built / f"{name}.gds", cells.CELLS[name].rings()) == []
 
 
@@ -42,6 +43,7 @@ def test_command_line_passes_on_ring_cells(built, capsys):
     assert ring_check.main([str(built)]) == 0
     out = capsys.readouterr().out
     assert "PASS ring_dnw: tap rings closed, contacted and tied: 2; groups inside rings: 0" in out
+    assert "PASS pnp_1x8: tap rings closed, contacted and tied: 26; groups inside rings: 0" in out
     assert "OPEN lna: not built yet" in out
 
 

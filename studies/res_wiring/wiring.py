@@ -87,8 +87,9 @@ def value(text, line):
     return float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
 
 
-def parse(text, model):
-    """Ports, wire resistors (a, b, ohms) and kit resistors (r0, r1) of an extracted netlist."""
+def parse(text, model, terminals=3):
+    """Ports, wire resistors (a, b, ohms) and the terminals of each kit device of an extracted
+    netlist, which has `terminals` of them (a kit resistor's r0, r1 and body by default)."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -110,9 +111,9 @@ def parse(text, model):
                 raise StudyError(f"unparsed resistor: {line}")
             wires.append((words[1], words[2], value(words[3], line)))
         elif head[0] == "x":
-            if len(words) < 5 or words[4] != model:
+            if len(words) < terminals + 3 or words[terminals + 1] != model:
                 raise StudyError(f"unexpected device: {line}")
-            devices.append((words[1], words[2]))
+            devices.append(tuple(words[1:terminals + 1]))
         elif head[0] == "c" or head in (".ends", ".end"):
             continue
         else:
@@ -160,7 +161,7 @@ def resistance(wires, source, sink):
 def wiring(cell, ports, wires, devices):
     """Per resistor: the A terminal, every link and the B terminal in series order, in ohms."""
     terminals = {}
-    for device, (r0, r1) in enumerate(devices):
+    for device, (r0, r1, _) in enumerate(devices):
         for end, node in enumerate((r0, r1)):
             terminals.setdefault(net_of(node), []).append((device, end, node))
     by_net = {}
@@ -304,6 +305,34 @@ def tree():
     return f"{root} at {commit}" + (" with islib changed" if dirty else "")
 
 
+def fresh_folder(folder, mark_name):
+    """Empty the run folder, but only one that an earlier run of the same study made."""
+    mark = folder / mark_name
+    if folder.exists():
+        if not mark.exists():
+            raise StudyError(f"{folder}: exists and is not a run folder of this study")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    mark.write_text("")
+
+
+def extract(folder, name, canvas, rcfile):
+    """Magic's RC extraction of a drawn cell in a new folder; returns the netlist's text."""
+    folder.mkdir(parents=True)
+    canvas.write(folder / f"{name}.gds")
+    (folder / "extract.tcl").write_text(SCRIPT.format(gds=f"{name}.gds", cell=name))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
+                            cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (folder / "magic.out").write_text(result.stdout + result.stderr)
+    if result.returncode or "extraction finished" not in result.stdout:
+        raise StudyError(f"{name}: Magic failed, see {folder / 'magic.out'}")
+    netlist = folder / f"{name}.spice"
+    if not netlist.is_file():
+        raise StudyError(f"{name}: Magic wrote no {netlist.name}, see {folder / 'magic.out'}")
+    return netlist.read_text()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wiring.py")
     parser.add_argument("folder", type=Path, help="run folder, emptied first")
@@ -321,29 +350,12 @@ def main(argv=None):
     if not library.is_file():
         raise StudyError(f"{library}: not found")
 
-    # a folder is emptied only if an earlier run of this study made it
-    mark = args.folder / ".res_wiring"
-    if args.folder.exists():
-        if not mark.exists():
-            raise StudyError(f"{args.folder}: exists and is not a run folder of this study")
-        shutil.rmtree(args.folder)
-    args.folder.mkdir(parents=True)
-    mark.write_text("")
+    fresh_folder(args.folder, ".res_wiring")
     results, bodies, check = {}, {}, None
     for name, cell in ARRAYS.items():
         folder = args.folder / name
-        folder.mkdir(parents=True)
         canvas = draw_cell(name, cell)
-        canvas.write(folder / f"{name}.gds")
-        (folder / "extract.tcl").write_text(SCRIPT.format(gds=f"{name}.gds", cell=name))
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
-                                cwd=folder, capture_output=True, text=True,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-        (folder / "magic.out").write_text(result.stdout + result.stderr)
-        if result.returncode or "extraction finished" not in result.stdout:
-            raise StudyError(f"{name}: Magic failed, see {folder / 'magic.out'}")
-
-        ports, wires, devices = parse((folder / f"{name}.spice").read_text(), cell.model)
+        ports, wires, devices = parse(extract(folder, name, canvas, rcfile), cell.model)
         if len(devices) != len(cell.order):
             raise StudyError(f"{name}: {len(devices)} kit resistors extracted, not {len(cell.order)}")
         results[name] = wiring(cell, ports, wires, devices)

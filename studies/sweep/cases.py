@@ -11,6 +11,7 @@ from islib.inverter import InverterPair
 from islib.mim import MimArray
 from islib.mirror import Mirror
 from islib.mos import Mos
+from islib.pnp import PnpArray
 from islib.resistor import ResistorArray
 from islib.ring import GuardedMos
 
@@ -112,6 +113,16 @@ CASES = {
     "sweep_ring_dnw_w030": GuardedMos(Mos("nfet_01v8", w=1, l=0.18, fingers=3), "dnw", width=0.3, pitch=0.505),
     "sweep_ring_dnw_f1": GuardedMos(Mos("nfet_01v8", w=10, l=0.15, fingers=1), "dnw", width=0.29, pitch=0.5),
     "sweep_ring_dnw_wide": GuardedMos(Mos("nfet_01v8", w=10, l=20, fingers=2), "dnw", width=1.0, pitch=2.0),
+
+    # gate strapped at both ends of the fingers
+    "sweep_ends2_min": Mos("nfet_01v8", w=0.42, l=0.15, fingers=1, gate_ends=2),
+    "sweep_ends2_p": Mos("pfet_01v8", w=2, l=0.15, fingers=5, dummies=2, gate_ends=2),
+    "sweep_ends2_l1": Mos("nfet_01v8", w=1, l=1, fingers=3, gate_ends=2),
+    "sweep_ends2_ring_ptap": GuardedMos(Mos("nfet_01v8", w=2, l=0.15, fingers=4, gate_ends=2), "ptap"),
+
+    # PNP arrays in two rings of dummies
+    "sweep_pnp_068_d2": PnpArray(emitter=0.68, dummies=2),
+    "sweep_pnp_340_d2": PnpArray(emitter=3.4, dummies=2),
 
     # router: currents from none to over 3 um of met1 and met2
     "sweep_route_0ma": both_at(0.0),

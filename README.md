@@ -4,6 +4,8 @@ Islib is a Python library of layout primitives for SKY130, drawn with klayout.db
 
 The first cells are MOS finger arrays. The fingers share one diffusion strip at one poly pitch, with the gate strap on top, the drain strap under it, the source strap below the strip and the body rail with its tap at the bottom. Every strap is on met1 and carries its port label. One or more dummy fingers sit on the same strip at each end, so every active finger sees the same poly pitch and diffusion on both sides. A dummy's gate is contacted under the strip and tied to the body on li. Its inner diffusion is shared with the outer active finger, and every region further out is tied to the body. The nfet gets a ptap and the pfet an ntap inside its n-well.
 
+A wide array can have its gate contacted at both ends of the fingers (`gate_ends=2`). The active fingers then run on down past the source strap to a second poly bar with one licon per finger under a bottom gate strap, and met1 bars 0.5 µm wide at both ends of the array, over the dummy regions, join the bottom strap to the top one, so the gate is one met1 ring round the drain and source straps. The body tap and rail move down below the bottom strap. The second end takes the gate resistance of `mos_n_w4` from 32.5 to 12.5 Ω by hand, and the fingers' distributed part alone from 17.9 to 4.5 Ω, a quarter (`studies/gate_resistance`, which also compares Magic's RC extraction). The licon (152 Ω) and the poly's run from the diffusion to each bar (0.62 µm up and 0.845 µm down, 199 and 272 Ω at L = 0.15 µm) stay in series with every finger, so they set most of the two-ended figure. A source on the body net runs down to the rail through the bottom strap's row, so two ends are refused where source and body are one net, as in a mirror, an inverter or a `dnw` ring.
+
 A strip can carry more than one device. Regions on the source net run down on met1 to the source strap, or straight to the body rail where source and body are one net, and drains run up on met1 to their strap. A second drain net is strapped on met2, which the other net's met1 columns pass under. A drain on the gate net (a diode) runs up into the gate strap itself.
 
 The current mirror is one such strip. Its input (A) and output (B) are built from one unit of an even number of fingers, so each unit starts and ends on the source and its drain regions are its own. The units follow a row from `islib.placement`, such as `D B B A B B D` for 1:4 common centroid, where D is a dummy. Sources, body and dummies sit on one rail (VSS for an nfet mirror, VDD for a pfet one), the input is diode-connected, and the output is strapped on met2. The same row feeds the netlist and the layout, and `check_pattern` holds it to its rule: equal centroids in x and y for common centroid, and for interdigitated no two units of the smaller device side by side with the larger device's runs at most one apart. An interdigitated row is also mirror-symmetric wherever the counts allow one, which is whenever they differ and are not both odd. The longer runs of the larger device are then handed out in mirrored pairs from the centre, so 2:5 becomes `D B B A B A B B D` with both centroids on the centre, and the check refuses a row whose centroids differ where a symmetric row exists. Equal counts and odd against odd have no such row. 3:5 becomes `D B A B B A B A B D`, whose centroids sit 0.27 of a unit apart, and 2:2 interdigitated alternates as `D B A B A D`. Use common centroid where that offset matters. A ratio that a pattern cannot hold exactly is refused rather than rounded, so 1:1 common centroid is refused with a pointer to 2:2.
@@ -15,6 +17,8 @@ The poly-resistor array puts segments of one width and length side by side in on
 A MiM capacitor is built from cap_mim_m3_1 units, each a capm plate over met3 whose top is contacted to met4 through via3 at a 1 µm pitch. A single capacitor puts all its units on one met3 plate under one met4 sheet, 0.84 µm apart (capm.2a), in the grid of rows and columns nearest to a square. A matched pair takes its row from `islib.placement` in common centroid, so 2:2 becomes `D B A A B D`, and a row of dummies above and below closes the ring. Each unit of a pair sits on a plate of its own, 2 µm from its neighbours, so that every plate stays 1.5 µm from any other capm (capm.11 as Magic checks it asks 1.34 µm). The channel above the row carries A's top plate on met4 and B's bottom plate on met2, and the channel below carries the other two. A bottom plate reaches its bus through a row of via2 in the plate's margin. The dummies' plates are joined into one met3 ring on VSS, and every dummy's top plate is tied down to it by via3 on its outer side, so each dummy is a shorted capacitor. The netlist puts the top plate first, which is the order that Magic extracts.
 
 A guard ring is a closed tap band round a box, with tap, li and met1 drawn as one band and one row of licons and mcons along its centre line. The contacts are spread evenly along each side, no further apart than the ring's stated pitch and never closer than the mcon pitch (0.36 µm). A contact in a corner would fail licon.7 and li.5, so each side ends 0.36 µm before its last corner and starts at least 0.06 µm past its first (on a 0.29 µm ring, for licon.7), which keeps ct.2 between the two contacts at a corner. Where no even spread of a side fits between the two pitches, its first contact moves on from the corner by as much as the corner's gap allows. A `ptap` ring sits under psdm and an `ntap` ring under nsdm inside an n-well band at least 0.84 µm wide (nwell.1). A `dnw` ring draws the deep n-well under the whole box, an n-well band across its edge (1.03 µm inside and 0.40 µm outside, nwell.6 and nwell.5a) with an ntap ring on its net, and a ptap ring 0.13 µm inside the n-well (difftap.11) on the isolated p-well's own net. The ring cells put a MOS array inside each kind, 0.505 µm clear of the ring's hole so that the implants of one type keep their spacing, and join the array's body rail to the ring on met1. In `ring_ntap` one n-well covers the pfet and its ring. In `ring_dnw` the nfet's body is its source, S, which is also the net of the inner ptap ring, and the n-well ring is on VDD. Extraction gives a dummy whose diffusion and gate are all on S the whole diffusion of S, as it does for a mirror's rail, so the extracted junction area of S in `ring_dnw` reads high.
+
+The PNP array holds nine pnp_05v5 devices of one emitter size, 0.68 or 3.40 µm square, in a 3 × 3 block with the single device in the centre and the eight round it, inside a ring of dummy devices. The grid comes from `islib.placement` in common centroid with `ring=True`, which adds full rows of dummies above and below, so the array reads `D D D D D`, `D B B B D`, `D B A B D`, `D B B B D`, `D D D D D` from the bottom up, and `check_pattern` holds both centroids on the centre. Each device is drawn as the kit's characterised device is drawn: a p+ emitter, an ntap base ring 0.345 µm outside it and 0.36 µm wide, and an n-well 0.18 µm beyond the ring (difftap.10), all under the PNP marker (82/44) that Magic needs to find the device. The model's base resistance assumes that geometry, so we keep it, although difftap.3 alone would allow a gap of 0.27 µm. The wells stand 1.27 µm apart (nwell.2a). A ptap mesh 1.01 µm wide fills the gaps 0.13 µm from every well (difftap.11) and joins a 0.5 µm ptap ring round the array, and mesh and ring together are the collector of every device, on VSS. The eight emitters are joined on met2 by a square loop through their centres, which leaves the array at the bottom. The centre emitter leaves to the left on met3 over the loop, and the nine base rings are joined on met3 from two vias on the top side of each ring and leave to the right. A dummy's emitter, base ring and the mesh beside it are one met1 sheet on VSS, so each dummy has emitter, base and collector on one net. The cell states its collector ring and all 25 base rings to the ring check.
 
 A cell built from other cells is an assembly. It places library cells as child instances, which keep their library names in the GDS, and the router draws the nets between them. Its netlist carries each part's subcircuit and then its own, which instantiates them. Each net comes with its terminals, which are pin boxes of the children, and with its DC current at the worst corner. A wire is max(minimum width, I/J) wide, rounded up to 10 nm, where J is the limit of the kit's technology LEF (DCCURRENTDENSITY AVERAGE in `sky130_fd_sc_hd__nom.tlef`, read at run time) divided by 3.1. The LEF states its limits at a 90 °C junction, and Black's equation with E_a = 0.8 eV and a current exponent of 2 gives 3.08 from there to 125 °C. That leaves 0.90 mA/µm on met1 and met2 and 2.19 mA/µm on met3 and met4, so 2 mA takes 2.22 µm of met1. Each via is a square array of at least I/I_cut cuts (0.094 mA per via cut and 0.155 mA per via2 or via3 cut), on a pad as wide as the wider of its two wires and at least as large as the cuts' enclosure and the metals' least area need.
 
@@ -58,6 +62,7 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `mos_p_l030` | pfet_01v8 | 4 | 1 | 5 µm | 0.3 µm | 1 |
 | `mos_n_m2` | nfet_01v8 | 3 | 2 | 2 µm | 0.15 µm | 1 |
 | `mos_p_f3` | pfet_01v8 | 3 | 1 | 1 µm | 0.15 µm | 2 |
+| `mos_n_w4` | nfet_01v8 | 24 | 1 | 4 µm | 0.15 µm | 1 |
 
 | Cell | nfet | pfet | L | Gates |
 |---|---|---|---|---|
@@ -85,15 +90,20 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 | `ring_ntap` | ntap | pfet, 4 fingers of 2 µm, L 0.15 µm, in the ring's n-well | body and ring on VDD | 42 contacts on VDD | 5.37 × 6.26 µm |
 | `ring_dnw` | dnw | nfet, 4 fingers of 2 µm, L 0.15 µm, in the isolated p-well | body on S, n-well ring on VDD | 40 contacts on S, 56 on VDD | 7.83 × 8.72 µm |
 
+| Cell | Device | Emitter | Devices | Size |
+|---|---|---|---|---|
+| `pnp_1x8` | pnp_05v5_W0p68L0p68 | 0.68 × 0.68 µm | 1 and 8 in a ring of 16 dummies | 18.84 × 18.84 µm |
+| `pnp_1x8_w340` | pnp_05v5_W3p40L3p40 | 3.40 × 3.40 µm | 1 and 8 in a ring of 16 dummies | 32.44 × 32.44 µm |
+
 | Cell | Parts | Routed nets | Ports | Size |
 |---|---|---|---|---|
 | `route_demo` | `mirror_n` at (0, 0) and `res_ratio` at (22, 0) µm | VSS at 2.0 mA, IN at 0.4 mA | REF, OUT, VSS, A2, B2, A3, B3 | 38.16 × 12.36 µm |
 
 The sizes come from the GDS built on commit 973d0d8 and the contact counts from `islib.ring.contact_centres` on the same commit. `tests/test_ring_params.py` counts the contacts of `ring_ptap` by hand (9 and 11 a side).
 
-The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. The ring cells have D, G and S on the array's met1 straps inside the ring, and the ring's net on met1 in the middle of its lower side. Every ring is 0.29 µm wide with a pitch of 0.5 µm. `route_demo` is the router's test cell. R1 of `res_ratio` feeds the mirror's input from REF, so IN carries the 0.4 mA reference, OUT sinks 1.6 mA at the 1:4 ratio and VSS returns 2.0 mA. Its VSS route is one 2.22 µm met1 wire from the mirror's rail to a 6 × 6 via array (22 cuts needed) on the resistor array's VSS strap, and IN runs 0.45 µm wide on met1 and met2 and 0.30 µm on met3, with 3 × 3 and 2 × 2 arrays (5 and 3 cuts needed). `tests/test_route.py` holds these widths and cut counts on the cell as built. Note that the straps inside `mirror_n` and `res_ratio` are 0.26 to 0.32 µm wide, which holds 0.23 to 0.29 mA by the same limit, so the cell tests the router's wires and not the parts' own straps. R2 and R3 are brought out as ports. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region.
+The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. The ring cells have D, G and S on the array's met1 straps inside the ring, and the ring's net on met1 in the middle of its lower side. A PNP array has E1 on met3 at its left edge, E8 on met2 at its lower edge, B on met3 at its right edge and VSS on the collector ring's met1 in the middle of its lower side. Every ring is 0.29 µm wide with a pitch of 0.5 µm. `route_demo` is the router's test cell. R1 of `res_ratio` feeds the mirror's input from REF, so IN carries the 0.4 mA reference, OUT sinks 1.6 mA at the 1:4 ratio and VSS returns 2.0 mA. Its VSS route is one 2.22 µm met1 wire from the mirror's rail to a 6 × 6 via array (22 cuts needed) on the resistor array's VSS strap, and IN runs 0.45 µm wide on met1 and met2 and 0.30 µm on met3, with 3 × 3 and 2 × 2 arrays (5 and 3 cuts needed). `tests/test_route.py` holds these widths and cut counts on the cell as built. Note that the straps inside `mirror_n` and `res_ratio` are 0.26 to 0.32 µm wide, which holds 0.23 to 0.29 mA by the same limit, so the cell tests the router's wires and not the parts' own straps. R2 and R3 are brought out as ports. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region. `mos_n_w4` has its gate strapped at both ends.
 
-The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64 and 1 to 4 dummies per end. Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `InverterPair` dataclass takes an nfet and a pfet `Mos` of one kit and `gates` as `joined` or `split`. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2. The `Ring` dataclass takes a kind (`ptap`, `ntap` or `dnw`), the inner box in µm (1 to 1000 µm a side), a width of 0.29 to 1.0 µm in steps of 10 nm (which keeps the centre line on the grid), a pitch of 0.5 to 2.0 µm, the net, and for `dnw` the body net of the p-well. Under a pitch of 0.5 µm some side lengths take no even spread of contacts between the mcon pitch and the stated pitch, and `tests/test_ring_params.py` runs every side length on the grid up to 12 µm at 0.5 µm and beside it. The `GuardedMos` dataclass takes a `Mos` and the kind of ring, an nfet for `ptap` and `dnw` and a pfet for `ntap`, and the ring's width and pitch.
+The `Mos` dataclass takes W from 0.42 µm (difftap.2, although the nfet's model bins start at 0.36 µm) to 10 µm, L from 0.15 to 20 µm, 1 to 200 fingers, a multiplier of 1 to 64, 1 to 4 dummies per end and the gate contacted at one end or both (`gate_ends` of 1 or 2). Wider fingers fail Magic's latch-up rule, because the body tap runs along one side only. The `InverterPair` dataclass takes an nfet and a pfet `Mos` of one kit and `gates` as `joined` or `split`. The `Mirror` dataclass takes the same W and L, 2 to 32 fingers per unit (even only), 1 to 64 units for each side of the ratio, either pattern and 1 to 4 dummies per end. The `ResistorArray` dataclass takes res_high_po or res_xhigh_po at the kit's five widths, segments of 0.51 to 50 µm, 1 to 4 resistors of 1 to 16 segments and 0 to 4 dummies per end. A 0.5 µm segment fails Magic's check, which reads the body as the marker less 0.08 µm at each end and wants it 0.35 µm long or more. The `MimArray` dataclass takes units of 2 to 30 µm a side, which is the range of the kit's own generator, and 1 to 64 units per capacitor. A pair must have a common centroid, so 1:1 is refused with a pointer to 2:2. The `Ring` dataclass takes a kind (`ptap`, `ntap` or `dnw`), the inner box in µm (1 to 1000 µm a side), a width of 0.29 to 1.0 µm in steps of 10 nm (which keeps the centre line on the grid), a pitch of 0.5 to 2.0 µm, the net, and for `dnw` the body net of the p-well. Under a pitch of 0.5 µm some side lengths take no even spread of contacts between the mcon pitch and the stated pitch, and `tests/test_ring_params.py` runs every side length on the grid up to 12 µm at 0.5 µm and beside it. The `GuardedMos` dataclass takes a `Mos` and the kind of ring, an nfet for `ptap` and `dnw` and a pfet for `ntap`, and the ring's width and pitch. The `PnpArray` dataclass takes the emitter size (0.68 or 3.4 µm, the kit's two devices), the ratio, which must be 1:8, and one or two rings of dummies.
 
 The resistance in the table comes from the ngspice run of `tests/test_resistor.py` at tt and 27 °C, which holds it within 15 % of the kit's figures by hand (230 Ω per µm plus 255 Ω for the heads of a 1.41 µm res_high_po segment, 2000 Ω per square plus 404 Ω for a 0.69 µm res_xhigh_po one). The capacitance in the table is the kit's typical 2.0 fF/µm² and 0.19 fF/µm on each unit's plate, 25 nm smaller than drawn as the model takes it, and `tests/test_mim.py` holds the netlists to that hand value in an ngspice AC run. `mim_dcblock` takes 31,910 µm² in the sign-off run's area figure. It stays in the library as the test of a large single capacitor, although the LNA now couples each input path through a capacitor of its own.
 
@@ -113,6 +123,17 @@ The ratio must hold within ±8 % of B/A everywhere in the window. At ff_hot a bi
 | `mirror_p` | 0.4 to 1.4 V | -3.4 % at 1.4 V | -3.5 % at 1.4 V | -3.5 % at 1.4 V | 1.45 MΩ |
 
 The null bench's sweep to four times IB2 will push VG2 above 1.4 V, outside this window, where a unit of `mirror_p`'s size falls 10 to 18 % at 1.6 V in an exploratory run. The LNA's PMOS mirror must therefore run at a lower current density than `mirror_p`, as the plan asks.
+
+## PNP ΔV_BE
+
+`tests/test_pnp.py` feeds 1 µA into E1 and into E8 of each PNP array's netlist at tt and 27 °C, with B and VSS at 0 V, and reads V(E1) - V(E8). By hand the figure is (kT/q)·ln 8 = 53.78 mV, and the test holds it within 2 mV. A swapped ratio reads negative and fails. A second case holds it within 2 mV of n_F·(kT/q)·ln 8, with the emission coefficient n_F read from the kit's model file.
+
+| Cell | ΔV_BE | against (kT/q)·ln 8 | n_F | against n_F·(kT/q)·ln 8 |
+|---|---|---|---|---|
+| `pnp_1x8` | 56.70 mV | +2.92 mV | 1.028 | +1.41 mV |
+| `pnp_1x8_w340` | 54.42 mV | +0.64 mV | 1.0009 | +0.59 mV |
+
+The figures come from that test's deck run on commit @PNPCOMMIT@. `pnp_1x8` misses the 2 mV bound, and the case stays in as a listed miss (`islib:miss:pnp_1x8_dvbe` in `signoff/pending`). The kit's model of the 0.68 µm device has n_F = 1.028, which alone puts its ΔV_BE 1.51 mV above (kT/q)·ln 8. Most of the rest comes from the single device, which runs at eight times the current density of each of the eight. In a one-off run on a copy of the model outside the project, at the same 1 µA, setting IKF (33 µA) out of reach took 0.73 mV off, then RE (219 Ω) 0.19 mV and ISE 0.09 mV, and 0.40 mV was left that we have not traced. A PTAT cell built on the 0.68 µm array must take its slope from the model, not from the ideal figure.
 
 ## Guard-ring check
 
@@ -144,4 +165,4 @@ Every rule value in `islib/tech.py` is held to the kit's own decks at test time.
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
 | `doc/` | the design review table |
-| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts) and `review2` (device runs for the second design review) |
+| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts), `gate_resistance` (the gate resistance of a two-ended MOS array by hand and from Magic's RC extraction) and `review2` (device runs for the second design review) |

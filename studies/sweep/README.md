@@ -1,6 +1,6 @@
 # Sweep of the cell limits
 
-The cells in sign-off show only a few points inside the limits of each dataclass. This study draws nine more MOS arrays, six mirrors, six inverter pairs, six resistor arrays, six MiM arrays, nine MOS arrays in guard rings and seventeen routed assemblies at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
+The cells in sign-off show only a few points inside the limits of each dataclass. This study draws nine more MOS arrays, six mirrors, six inverter pairs, six resistor arrays, six MiM arrays, nine MOS arrays in guard rings, four arrays with the gate strapped at both ends, two PNP arrays and seventeen routed assemblies at the edges of those limits and runs the sign-off command's DRC and LVS on them with `make sweep`. It runs outside CI.
 
 | Cell | Device | W (µm) | L (µm) | Fingers | Multiplier | Dummies per end |
 |---|---|---|---|---|---|---|
@@ -62,6 +62,22 @@ The cells in sign-off show only a few points inside the limits of each dataclass
 | sweep_ring_dnw_f1 | dnw | 0.29 | 0.5 | nfet 10 × 1, L 0.15 | tall narrow array |
 | sweep_ring_dnw_wide | dnw | 1.0 | 2.0 | nfet 10 × 2, L 20 | widest ring and pitch round the largest finger |
 
+Four more arrays have their gate strapped at both ends of the fingers (`gate_ends = 2`).
+
+| Two-ended gate | Device | W (µm) | L (µm) | Fingers | Dummies per end | Why |
+|---|---|---|---|---|---|---|
+| sweep_ends2_min | nfet_01v8 | 0.42 | 0.15 | 1 | 1 | smallest array |
+| sweep_ends2_p | pfet_01v8 | 2 | 0.15 | 5 | 2 | pfet, with the bottom bar inside the n-well under the ntap's nsdm |
+| sweep_ends2_l1 | nfet_01v8 | 1 | 1 | 3 | 1 | long gate, a dummy beside a drain |
+| sweep_ends2_ring_ptap | nfet_01v8 in a ptap ring (0.29 µm, pitch 0.5 µm) | 2 | 0.15 | 4 | 1 | inside a guard ring |
+
+Two PNP arrays put the 1:8 block in two rings of dummies, the most that `PnpArray` takes, at each emitter size.
+
+| PNP array | Emitter (µm) | Rings of dummies | Devices |
+|---|---|---|---|
+| sweep_pnp_068_d2 | 0.68 | 2 | 9 and 40 dummies |
+| sweep_pnp_340_d2 | 3.4 | 2 | 9 and 40 dummies |
+
 The router cases are assemblies of `mirror_n`, `mirror_p`, `res_ratio`, `res_bias` and `mim_array` joined by `islib.route`. They take the net currents from none to 5 mA, where a met1 wire is 5.54 µm wide and the wide-metal spacing applies, put the parts 1 µm and 60 µm apart, side by side and stacked, and route nets of three terminals, nets that cross, and nets past a MiM array and over the resistor array's met2 links.
 
 | Assembly | Parts | Links (mA) | Why |
@@ -88,4 +104,6 @@ A resistor segment of 0.5 µm failed Magic's check that the body, read as the ma
 
 The router's first sweep found four faults, which are mended. Two via pads of one path left a 0.32 µm notch where met3 over 3 µm wide needs 0.40 µm. A wide wire landing 10 nm past a rail left a jog that Magic's met1.3a (metal near metal over 3 µm wide) flags. A via3 on a MiM capacitor was read as joining its top plate to the met3 below, and a wire could land on a thin strap by its corner. `studies/route_probe` found five more on smaller layouts. In the `make sweep` run on commit 4ba1988, all 59 cells passed DRC and LVS and the three assemblies above were refused as they must be. Drawing an assembly, its routes included, took 0.2 to 2.6 s on commit f084d9d, the 60 µm case being the slowest. Note that LVS passes even with a MiM array's dummy ring left off VSS, because its dummies are shorted capacitors that the comparison drops, so LVS cannot show that ring's tie.
 
-PEX, LEF and the specification were not run on these cells.
+The four two-ended arrays have not been through `make sweep`. They passed DRC, LVS, PEX and LEF together with `mos_n_w4`, `mos_n` and `ring_ptap` in a sign-off run of their own (`--only drc,lvs,pex,lef`, from a configuration under `build/` in the form of `sweep.toml`, with LEF written by `islib.lef`), on the working tree of commit 417c0a2 with the two-ended gate added.
+
+PEX, LEF and the specification were not run on the other cells.
