@@ -104,7 +104,7 @@ A second design review read the plan and the specification and found two more ca
      - The kit's nfet_01v8 has a channel-noise factor γ of 1.3 to 1.6 and flicker noise at 0.4 to 1.5 times its thermal noise at 0.2 GHz, so M3 takes about three quarters of F - 1. The best schematic point of the plan's studies reads NF 4.42 dB at ss_hot and 5.20 dB at ff_hot, and twice the M3 g_m would be needed, which the current row and S11 do not allow.
      - blocks nf
      - M3 uses current reuse at L = 0.15 µm with its gate strapped at both ends, and three NF attempts that differ in kind are recorded. If they fail, the row stays unmet with its best figure.
-     - Not written yet: the noise bench at every corner with per-device contributions, and the attempts in ``doc/lna_design.md``, on row ``lna:spec:nf``.
+     - The two-ended gate strap exists (``mos_n_w4``, ``studies/gate_resistance``). Drawn that way, the plan's M3 NMOS (68 fingers of 4 µm) has 4.41 Ω of gate resistance by ``islib.mos.gate_resistance``, of which 1.58 Ω is the fingers' own, because each finger's licon and poly run to the bars stay in series, so the LNA layout must cut those or count the rest in the NF budget (row ``islib:cell:lna``). Not written yet: the noise bench at every corner with per-device contributions, and the attempts in ``doc/lna_design.md``, on row ``lna:spec:nf``.
    * - 16
      - A mirror whose output is a multi-finger device and whose reference is one finger of another width held its ratio only within 0.76 to 1.30 over the corners.
      - wrong figure

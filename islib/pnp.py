@@ -189,13 +189,12 @@ def _mesh(canvas, layout):
             _box(canvas, cut, _square(x, y, size // 2))
 
 
-def _via_stack(canvas, x, y, top):
-    """A via, and a via2 on it where `top` is met3, on one met2 pad at (x, y)."""
+def _via_stack(canvas, x, y):
+    """A via with a via2 on it, on one met2 pad at (x, y)."""
     half = max(rule("via2.1a") // 2 + rule("via2.5"), rule("via.1a") // 2 + rule("m2.5"))
     _box(canvas, "met2", _square(x, y, half))
     _box(canvas, "via", _square(x, y, rule("via.1a") // 2))
-    if top == "met3":
-        _box(canvas, "via2", _square(x, y, rule("via2.1a") // 2))
+    _box(canvas, "via2", _square(x, y, rule("via2.1a") // 2))
 
 
 def _draw(array: PnpArray, canvas: Canvas):
@@ -214,12 +213,13 @@ def _draw(array: PnpArray, canvas: Canvas):
             _box(canvas, "nwell", _square(x, y, layout.well))
             if label == "D":
                 _box(canvas, "met1", _square(x, y, layout.collector))
-    for ring in _rings(array)[1:]:
+    rings = _rings(array)
+    for ring in rings[1:]:
         draw_tap_ring(canvas, ring.taps()[0], nm(PITCH))
 
     # collector mesh, ring and the marker over every base
     _mesh(canvas, layout)
-    collector = _rings(array)[0].taps()[0]
+    collector = rings[0].taps()[0]
     draw_tap_ring(canvas, collector, nm(PITCH))
     _box(canvas, "pnpid", kdb.Box(*layout.inner()))
     outer = kdb.Box(*collector.outer())
@@ -244,7 +244,7 @@ def _draw(array: PnpArray, canvas: Canvas):
     centre = layout.centre(middle)
     met3_pad = _square(centre, centre, min(layout.emitter, MET3_PAD // 2))
     _box(canvas, "met3", met3_pad)
-    inset = rule("m3.4")
+    inset = max(rule("m3.4"), rule("via2.5"))
     canvas.cuts("via2", met3_pad.left + inset, met3_pad.bottom + inset, met3_pad.right - inset, met3_pad.top - inset)
     _box(canvas, "met3", kdb.Box(outer.left, centre - half, centre, centre + half))
     e1 = kdb.Box(outer.left, centre - half, outer.left + LINE, centre + half)
@@ -257,7 +257,7 @@ def _draw(array: PnpArray, canvas: Canvas):
         y = layout.centre(row_index) + rise
         for column in range(low, high + 1):
             for side in (-1, 1):
-                _via_stack(canvas, layout.centre(column) + side * layout.base, y, "met3")
+                _via_stack(canvas, layout.centre(column) + side * layout.base, y)
         start = first - layout.base - half
         _box(canvas, "met3", kdb.Box(start, y - half, bar + half, y + half))
     _box(canvas, "met3", kdb.Box(bar - half, first + rise - half, bar + half, last + rise + half))

@@ -99,7 +99,7 @@ Our own ngspice runs set the kit up as the sign-off does: a `.spiceinit` with `s
 |---|---|---|---|---|
 | `route_demo` | `mirror_n` at (0, 0) and `res_ratio` at (22, 0) µm | VSS at 2.0 mA, IN at 0.4 mA | REF, OUT, VSS, A2, B2, A3, B3 | 38.16 × 12.36 µm |
 
-The sizes come from the GDS built on commit 973d0d8 and the contact counts from `islib.ring.contact_centres` on the same commit. `tests/test_ring_params.py` counts the contacts of `ring_ptap` by hand (9 and 11 a side).
+The sizes come from the GDS built on commit 973d0d8 (the PNP arrays' on commit 430b4e9) and the contact counts from `islib.ring.contact_centres` on the same commit. `tests/test_ring_params.py` counts the contacts of `ring_ptap` by hand (9 and 11 a side).
 
 The MOS cells have ports D, G, S and B, the inverters IN (or INN and INP), OUT, VDD and VSS, and the mirrors IN, OUT and their rail. A resistor array has A and B for each resistor (A1, B1, A2 and so on where there are several) and VSS, all on met2. A MiM pair has TOPA, BOTA, TOPB, BOTB and VSS for its dummies, and a single capacitor TOP and BOT. The ring cells have D, G and S on the array's met1 straps inside the ring, and the ring's net on met1 in the middle of its lower side. A PNP array has E1 on met3 at its left edge, E8 on met2 at its lower edge, B on met3 at its right edge and VSS on the collector ring's met1 in the middle of its lower side. Every ring is 0.29 µm wide with a pitch of 0.5 µm. `route_demo` is the router's test cell. R1 of `res_ratio` feeds the mirror's input from REF, so IN carries the 0.4 mA reference, OUT sinks 1.6 mA at the 1:4 ratio and VSS returns 2.0 mA. Its VSS route is one 2.22 µm met1 wire from the mirror's rail to a 6 × 6 via array (22 cuts needed) on the resistor array's VSS strap, and IN runs 0.45 µm wide on met1 and met2 and 0.30 µm on met3, with 3 × 3 and 2 × 2 arrays (5 and 3 cuts needed). `tests/test_route.py` holds these widths and cut counts on the cell as built. Note that the straps inside `mirror_n` and `res_ratio` are 0.26 to 0.32 µm wide, which holds 0.23 to 0.29 mA by the same limit, so the cell tests the router's wires and not the parts' own straps. R2 and R3 are brought out as ports. `inverter_m1` is the LNA's M1 at the size of the plan's budget table (NMOS 164/0.15 µm, PMOS 76/0.15 µm), in 4 µm fingers to keep the gate resistance low. `inverter` keeps joined gates, because the crystal-oscillator core of the next release reuses it. The 0.3 µm cells use the length planned for M2 and M3 of the LNA. The multiplier repeats the finger set in the same row, so `mos_n_m2` has six active fingers. `mos_p_f3` has an odd finger count, so its right-hand dummies sit beside a drain region. `mos_n_w4` has its gate strapped at both ends.
 
@@ -130,10 +130,10 @@ The null bench's sweep to four times IB2 will push VG2 above 1.4 V, outside this
 
 | Cell | ΔV_BE | against (kT/q)·ln 8 | n_F | against n_F·(kT/q)·ln 8 |
 |---|---|---|---|---|
-| `pnp_1x8` | 56.70 mV | +2.92 mV | 1.028 | +1.41 mV |
+| `pnp_1x8` | 56.70 mV | +2.91 mV | 1.028 | +1.41 mV |
 | `pnp_1x8_w340` | 54.42 mV | +0.64 mV | 1.0009 | +0.59 mV |
 
-The figures come from that test's deck run on commit @PNPCOMMIT@. `pnp_1x8` misses the 2 mV bound, and the case stays in as a listed miss (`islib:miss:pnp_1x8_dvbe` in `signoff/pending`). The kit's model of the 0.68 µm device has n_F = 1.028, which alone puts its ΔV_BE 1.51 mV above (kT/q)·ln 8. Most of the rest comes from the single device, which runs at eight times the current density of each of the eight. In a one-off run on a copy of the model outside the project, at the same 1 µA, setting IKF (33 µA) out of reach took 0.73 mV off, then RE (219 Ω) 0.19 mV and ISE 0.09 mV, and 0.40 mV was left that we have not traced. A PTAT cell built on the 0.68 µm array must take its slope from the model, not from the ideal figure.
+The figures come from that test's deck run on commit 430b4e9. `pnp_1x8` misses the 2 mV bound, and the case stays in as a listed miss (`islib:miss:pnp_1x8_dvbe` in `signoff/pending`). The kit's model of the 0.68 µm device has n_F = 1.028, which alone puts its ΔV_BE 1.51 mV above (kT/q)·ln 8. Most of the rest comes from the single device, which runs at eight times the current density of each of the eight. In a one-off run on a copy of the model outside the project, at the same 1 µA, setting IKF (33 µA) out of reach took 0.73 mV off, then RE (219 Ω) 0.19 mV and ISE 0.09 mV, and 0.40 mV was left that we have not traced. A PTAT cell built on the 0.68 µm array must take its slope from the model, not from the ideal figure.
 
 ## Guard-ring check
 

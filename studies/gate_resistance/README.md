@@ -16,7 +16,7 @@ The script draws `mos_n_w4` with one gate end and with two, extracts each with M
 
 ## Result
 
-The run on the working tree of commit 417c0a2, with the two-ended gate added and not yet committed, gave:
+The run on commit 430b4e9 gave the figures below, the same as a first run on the working tree before that commit.
 
 | Case | Gate ends | By hand, distributed (Ω) | By hand, gate at the channel's middle (Ω) | Magic (Ω) |
 |---|---|---|---|---|

@@ -102,8 +102,8 @@ Two earlier runs set the limits. A 30 µm pfet finger failed Magic's latch-up ru
 
 A resistor segment of 0.5 µm failed Magic's check that the body, read as the marker less 0.08 µm at each end, is 0.35 µm long or more, so the `ResistorArray` limit starts at 0.51 µm.
 
-The router's first sweep found four faults, which are mended. Two via pads of one path left a 0.32 µm notch where met3 over 3 µm wide needs 0.40 µm. A wide wire landing 10 nm past a rail left a jog that Magic's met1.3a (metal near metal over 3 µm wide) flags. A via3 on a MiM capacitor was read as joining its top plate to the met3 below, and a wire could land on a thin strap by its corner. `studies/route_probe` found five more on smaller layouts. In the `make sweep` run on commit 4ba1988, all 59 cells passed DRC and LVS and the three assemblies above were refused as they must be. Drawing an assembly, its routes included, took 0.2 to 2.6 s on commit f084d9d, the 60 µm case being the slowest. Note that LVS passes even with a MiM array's dummy ring left off VSS, because its dummies are shorted capacitors that the comparison drops, so LVS cannot show that ring's tie.
+The router's first sweep found four faults, which are mended. Two via pads of one path left a 0.32 µm notch where met3 over 3 µm wide needs 0.40 µm. A wide wire landing 10 nm past a rail left a jog that Magic's met1.3a (metal near metal over 3 µm wide) flags. A via3 on a MiM capacitor was read as joining its top plate to the met3 below, and a wire could land on a thin strap by its corner. `studies/route_probe` found five more on smaller layouts. In the `make sweep` run on commit 430b4e9, all 65 cells passed DRC and LVS and the three assemblies above were refused as they must be (59 cells on commit 4ba1988, before the two-ended arrays and the PNP arrays). Drawing an assembly, its routes included, took 0.2 to 2.6 s on commit f084d9d, the 60 µm case being the slowest. Note that LVS passes even with a MiM array's dummy ring left off VSS, because its dummies are shorted capacitors that the comparison drops, so LVS cannot show that ring's tie.
 
-The four two-ended arrays have not been through `make sweep`. They passed DRC, LVS, PEX and LEF together with `mos_n_w4`, `mos_n` and `ring_ptap` in a sign-off run of their own (`--only drc,lvs,pex,lef`, from a configuration under `build/` in the form of `sweep.toml`, with LEF written by `islib.lef`), on the working tree of commit 417c0a2 with the two-ended gate added.
+The four two-ended arrays and the two PNP arrays also passed PEX and LEF, with DRC and LVS again, in a sign-off run of their own on commit 430b4e9 (`--only drc,lvs,pex,lef`, from a configuration under `build/` in the form of `sweep.toml`, with LEF written by `islib.lef`).
 
 PEX, LEF and the specification were not run on the other cells.
