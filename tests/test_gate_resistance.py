@@ -213,23 +213,17 @@ def test_study_centred_hand_figures():
     assert two == pytest.approx(top * bottom / (top + bottom) / 24, rel=1e-12)
 
 
-def test_study_fails_when_magic_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("script, message", [
+    ("echo 'extraction finished'\nexit 1\n", "mos_n_w4_ends1: Magic failed"),
+    ("echo 'extraction finished'\n", "mos_n_w4_ends1: Magic wrote no mos_n_w4_ends1.spice"),
+])
+def test_study_fails_on_a_bad_magic_run(tmp_path, monkeypatch, script, message):
     tools = tmp_path / "bin"
     tools.mkdir()
-    (tools / "magic").write_text("#!/bin/sh\necho 'extraction finished'\nexit 1\n")
+    (tools / "magic").write_text("#!/bin/sh\n" + script)
     (tools / "magic").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(gate.StudyError, match="mos_n_w4_ends1: Magic failed"):
-        gate.main([str(tmp_path / "run")])
-
-
-def test_study_fails_when_magic_writes_no_netlist(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "magic").write_text("#!/bin/sh\necho 'extraction finished'\n")
-    (tools / "magic").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(gate.StudyError, match="mos_n_w4_ends1: Magic wrote no mos_n_w4_ends1.spice"):
+    with pytest.raises(gate.StudyError, match=message):
         gate.main([str(tmp_path / "run")])
 
 

@@ -1,15 +1,12 @@
 """Gate resistance of mos_n_w4 strapped at one end and at both, from Magic's RC extraction."""
 
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "res_wiring"))
-from wiring import StudyError, extract, fresh_folder, net_of, parse, resistance, tree  # noqa: E402
+from wiring import StudyError, extract, fresh_folder, magic_setup, net_of, parse, resistance, tree  # noqa: E402
 
 from islib.cells import CELLS, draw_cell  # noqa: E402
 from islib.mos import gate_finger, gate_resistance, poly_figures  # noqa: E402
@@ -53,13 +50,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="run folder, emptied first")
     args = parser.parse_args(argv)
 
-    for tool in ("magic", "git"):
-        if not shutil.which(tool):
-            raise StudyError(f"{tool}: not found")
-    kit_root = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic"
-    rcfile = kit_root / "sky130A.magicrc"
-    if not os.environ.get("PDK_ROOT") or not rcfile.is_file():
-        raise StudyError(f"{rcfile}: not found (is PDK_ROOT set?)")
+    kit_root, rcfile = magic_setup(("magic", "git"))
     sheet, contact = poly_figures(kit_root / "sky130A.tech")
 
     fresh_folder(args.folder, ".gate_resistance")

@@ -305,6 +305,18 @@ def tree():
     return f"{root} at {commit}" + (" with islib changed" if dirty else "")
 
 
+def magic_setup(tools):
+    """The kit's Magic folder and rc file, once every tool named is on PATH."""
+    for tool in tools:
+        if not shutil.which(tool):
+            raise StudyError(f"{tool}: not found")
+    kit_root = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic"
+    rcfile = kit_root / "sky130A.magicrc"
+    if not os.environ.get("PDK_ROOT") or not rcfile.is_file():
+        raise StudyError(f"{rcfile}: not found (is PDK_ROOT set?)")
+    return kit_root, rcfile
+
+
 def fresh_folder(folder, mark_name):
     """Empty the run folder, but only one that an earlier run of the same study made."""
     mark = folder / mark_name
@@ -338,13 +350,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="run folder, emptied first")
     args = parser.parse_args(argv)
 
-    for tool in ("magic", "ngspice", "git"):
-        if not shutil.which(tool):
-            raise StudyError(f"{tool}: not found")
-    kit_root = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic"
-    rcfile = kit_root / "sky130A.magicrc"
-    if not os.environ.get("PDK_ROOT") or not rcfile.is_file():
-        raise StudyError(f"{rcfile}: not found (is PDK_ROOT set?)")
+    kit_root, rcfile = magic_setup(("magic", "ngspice", "git"))
     kit = kit_figures(kit_root / "sky130A.tech")
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
