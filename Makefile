@@ -8,7 +8,7 @@ VIEWS := gds spice lef
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views check test check-rings signoff update-views sweep route-probe clean
+.PHONY: all venv views check test check-rings signoff update-views sweep route-probe hand-analysis clean
 
 all: venv views
 
@@ -57,6 +57,11 @@ route-probe: venv
 	$(PY) studies/route_probe/probe.py build/route_probe
 	signoff run build/route_probe/probe_drc.toml --only drc
 	signoff run build/route_probe/probe_lvs.toml --only drc,lvs
+
+# device noise tables and the LNA's hand figures, outside CI; both write committed files
+hand-analysis: venv
+	$(PY) studies/device_noise/noise.py build/device_noise -j 2
+	$(PY) studies/hand_analysis/tables.py
 
 clean:
 	rm -rf build

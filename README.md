@@ -160,9 +160,9 @@ Every rule value in `islib/tech.py` is held to the kit's own decks at test time.
 
 | Path | Contents |
 |---|---|
-| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `current.py` with the current-density limits, `route.py` with the router, `assembly.py` with cells built from cells, `cells.py` with the one list of cells, `checks/rings.py` with the guard-ring check, `measure/` with the measurements |
+| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `current.py` with the current-density limits, `route.py` with the router, `assembly.py` with cells built from cells, `cells.py` with the one list of cells, `checks/rings.py` with the guard-ring check, `measure/` with the measurements, `analysis.py` with the hand analysis of the LNA |
 | `cells/`, `lef/` | committed netlists and LEF, generated |
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
-| `doc/` | the design review table |
-| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts), `gate_resistance` (the gate resistance of a two-ended MOS array by hand and from Magic's RC extraction) and `review2` (device runs for the second design review) |
+| `doc/` | the design review table, and the hand analysis of the LNA (`lna_analysis.md`) |
+| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts), `gate_resistance` (the gate resistance of a two-ended MOS array by hand and from Magic's RC extraction), `device_noise` (γ, flicker noise and small-signal figures of single kit devices at the LNA's current densities, in committed tables), `hand_analysis` (the hand figures of the LNA at the plan's budget point, from those tables) and `review2` (device runs for the second design review) |
