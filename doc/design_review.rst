@@ -19,7 +19,7 @@ First review
      - The first sizing reaches 10.5 dB of gain at tt instead of 13.5 dB. The output resistance of M3 leaves 140 Ω at RFOUT (-2.2 dB), and the source of M2 (about 220 Ω) loads X1, so the M1 gain falls from 5.6 to 3.5. Because R_L3 carries all the DC current, g_m3·R_L3 stays under about 6.
      - blocks gain
      - M3 uses current reuse or a cascode. The budgets count r_ds, the load of M2 on X1 and the 100 fF load, and the schematic must reach 13 dB at every corner before layout.
-     - Not written yet: a hand-analysis test at this operating point, and the ac bench on the schematic at all five corners.
+     - ``islib.analysis`` gives the gain of the revised plan's budget point by hand with r_ds, M2's load on X1 and the 100 fF load in its network, which ``tests/test_analysis.py`` holds to ngspice: 16.41 dB at tt and 14.73 dB at ff_hot (``doc/lna_analysis.md``). Not written yet: the ac bench on the schematic at all five corners.
    * - 2
      - With M2 loading X1, R_in rises to 74 Ω, which allows only 0.92 pF at 1.5 GHz. The input carries about 1.45 pF (M1 gate with Miller 0.65 pF, M3 path 0.33 pF, DC-block plate 0.42 pF, wiring), so S11 reaches -8.7 dB.
      - blocks s11
@@ -34,7 +34,7 @@ First review
      - The NF budget left out the noise of R_F, the device temperature and the channel noise of the sky130 models. A schematic run with an NMOS M3 at 60 mS gave 4.0 to 4.5 dB at tt and near 5.4 dB at ss_hot, and a 0.15 µm M3 had more flicker than thermal noise at 0.2 GHz.
      - blocks nf
      - Every noise term is counted at the device temperature with γ taken from the models. M2 and M3 use L ≥ 0.3 µm, and current reuse brings g_m3 near 55 mS inside the current row.
-     - Not written yet: the noise bench at ss_hot with its per-device summary, and a hand-analysis test of the NF budget.
+     - ``islib.analysis`` counts every share of F - 1 at the device temperature, with γ and flicker noise from ``studies/device_noise`` (M3's NMOS at L = 0.15 µm: γ 1.31 to 1.71 and flicker 0.48 to 1.82 of its thermal noise at 0.2 GHz). By hand the revised budget point reads 4.06 dB at ss_hot (``doc/lna_analysis.md``). Not written yet: the noise bench at ss_hot with its per-device summary.
    * - 5
      - In ngspice 45 a 50 Ω source with ``temp=16.85`` still contributes 4kTR at 317 K at every circuit temperature, so a true NF of 3.85 dB reads 4.02 dB.
      - wrong figure

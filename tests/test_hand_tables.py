@@ -48,3 +48,14 @@ def test_budget_point_at_tt():
     hot = tables.budget_point("ss_hot", devices, passives)
     assert hot.feedback_resistance == pytest.approx(260.0 * passives[(tables.RESISTOR, "ss_hot")]["ratio"])
     assert hot.m3n.gm == pytest.approx(devices[("m3n", "ss_hot")]["gm_per_id"] * 7.5e-3 * 13.5 / 12.3)
+
+
+def test_doc_tables_come_from_the_script():
+    """Every table row of doc/lna_analysis.md is a row of the generated tables."""
+    generated = set((ROOT / "studies" / "hand_analysis" / "tables.md").read_text().splitlines())
+    rows = [line for line in (ROOT / "doc" / "lna_analysis.md").read_text().splitlines()
+            if line.startswith("| ") and not line.startswith("| Function") and "|---" not in line]
+    quoted = [line for line in rows if line.split("|")[1].strip() in
+              ("Corner", "tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")]
+    assert len(quoted) > 40
+    assert [line for line in quoted if line not in generated] == []

@@ -61,7 +61,7 @@ Every run has its own folder, `build/device_noise/PART/CORNER/` or `build/device
 
 ## Results
 
-From the run on commit 893ca47 (working tree, with this study not yet committed), all parts reached their current at every corner.
+From the run on commit 1908853, which gave the same figures as a first run on the working tree before it, all parts reached their current at every corner.
 
 | Part | Corner | gamma_thermal | flicker_0g2 | gm_per_id (1/V) |
 |---|---|---|---|---|
