@@ -2,7 +2,7 @@
 
 The LNA cancels M1's channel noise at RFOUT by adding two copies of it with opposite signs. The M2 path takes it from X1, and the M3 path takes it from the input after the R_F–R_A divider. What is left for the NF row is R_F, M2 and its sink, M3 and R_L3, and whatever part of M1 the two paths do not cancel. `islib/analysis.py` writes this down as code, so that each step can be checked against a second calculation and the NF row's out-of-reach case rests on something that can be rerun.
 
-Every figure below comes from `studies/hand_analysis/tables.py` run on commit 1908853, and it is copied from the `tables.md` that the script writes. The device figures come from `studies/device_noise/noise.py` run on the same commit. The study figures are the plan's schematic study at its budget point (architecture, Budgets from the schematic study). The netlist of that study is not in this repository, so the comparison is made with its printed figures only.
+Every figure below comes from `studies/hand_analysis/tables.py` run on commit 3af6658, and it is copied from the `tables.md` that the script writes. The device figures come from `studies/device_noise/noise.py` run on commit 1908853. The study figures are the plan's schematic study at its budget point (architecture, Budgets from the schematic study). The netlist of that study is not in this repository, so the comparison is made with its printed figures only.
 
 ## What is in the code
 
