@@ -28,8 +28,9 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    names = args.cells or list(cells.CELLS)
-    unknown = [name for name in names if name not in cells.CELLS]
+    known = list(cells.CELLS) + (list(cells.SCHEMATICS) if args.view == "spice" else [])
+    names = args.cells or known
+    unknown = [name for name in names if name not in known]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}")
     write(args.view, args.folder, names)

@@ -3,6 +3,7 @@
 from islib import assembly, inverter, lef, mim, mirror, mos, pnp, resistor, ring, spice
 from islib.assembly import Assembly, Link, Part
 from islib.inverter import InverterPair
+from islib.lna import Lna
 from islib.mim import MimArray
 from islib.mirror import Mirror
 from islib.mos import Mos
@@ -68,7 +69,13 @@ def draw(name):
     return draw_cell(name, CELLS[name])
 
 
+# cells that have a schematic and no layout yet
+SCHEMATICS = {"lna": Lna()}
+
+
 def netlist(name):
+    if name in SCHEMATICS:
+        return SCHEMATICS[name].netlist()
     return spice.netlist(name, CELLS[name])
 
 
