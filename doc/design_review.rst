@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-A second design review read the plan and the specification and found two more cases. Each was run as the shortest device-level simulation that shows it, in ``studies/review2`` (one block at one corner, ideal passives, the kit set up with ``ngbehavior=hsa`` as the sign-off sets it). Both hold, and the study found a third case on the way (rows 12 to 14). Schematic studies of the whole LNA then revised its plan, and a review of the revised plan and of the landed MOS array gave rows 15 to 25. The LNA is not built yet, so each of its cases stands as a rule for the LNA schematic and on a row of ``signoff/pending``.
+A second design review read the plan and the specification and found two more cases. Each was run as the shortest device-level simulation that shows it, in ``studies/review2`` (one block at one corner, ideal passives, the kit set up with ``ngbehavior=hsa`` as the sign-off sets it). Both hold, and the study found a third case on the way (rows 12 to 14). Schematic studies of the whole LNA then revised its plan, and a review of the revised plan and of the landed MOS array gave rows 15 to 25. The LNA schematic now exists (``doc/lna_design.md``), and its layout does not, so a case that needs the layout or a bench not yet written stays on a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -89,37 +89,37 @@ A second design review read the plan and the specification and found two more ca
      - M2 stacked on X1 has no headroom for its gate bias. X1 is the V_GS of the M1 NMOS at 4.5 mA (0.96 V at ss_cold), and M2 at 1 mA and I_D/g_m = 0.25 V needs a V_GS of 0.99 to 1.12 V, with its threshold at 0.54 to 0.72 V rather than 0.5 V. VG2 is 1.85 to 2.08 V over the corners (``case1_x1``, ``case1_m2``), above the 1.5 V that the pin rule allows and above VDD.
      - blocks the reference pin rule
      - In the LNA schematic, X1 drives the source of M2 through a MiM capacitor, and an NMOS sink holds that source near 0.3 V. With the source at 0.3 V, VG2 is 1.33 to 1.41 V at every corner (``case1_fix``, 0.095 V to spare at ss_hot). An 80 µm sink at L = 0.3 µm keeps its V_DSsat under 0.2 V (``case1_fix``), and by a hand estimate at tt it adds about 0.18 of M2's noise share at RFOUT (``case1_fix``, ``case2_m1``). The NF budget counts the sink and the capacitor's bottom plate.
-     - ``studies/review2`` (run outside CI). Not written yet: the supply bench with its pin test at every corner, on row ``islib:bench:supply``.
+     - ``studies/review2`` (run outside CI). The LNA schematic's supply bench (``signoff sim signoff/lna.toml supply --schematic`` on commit d0d3182, ``doc/lna_design.md``, Operating point): S2 at 0.50 to 0.70 V and VG2 at 1.39 to 1.58 V over the five corners, IBIAS and IB2 at 0.72 to 0.93 V. ``tests/test_lna_supply.py`` holds IBIAS and IB2 at least 0.3 V under VDD at every corner.
    * - 13
      - The input cannot hold the M1 and M3 that the NF and the cancellation need. At tt, M1 sized for g_m1 = 60 mS on 3.5 mA takes 0.45 pF and reaches only R_in = 70 Ω, and a 55 mS M3 at 5 mA takes 0.94 pF with current reuse or 0.98 pF as a cascoded NMOS. With the DC-block plate and the extraction allowance the input holds 2.01 pF against the 1.2 pF budget, so S11 at 1.5 GHz is -7.4 dB at R_in = 50 Ω (``case2_m1``, ``case2_m3``, ``case2_m3_reuse``).
      - blocks s11
-     - None yet. The LNA schematic must size M1, M2 and M3 together on the schematic, with every gate capacitance counted, before its layout starts. The suggested fallback of a cascoded NMOS-only M3 does not help, because it takes no less capacitance at 5 mA.
-     - ``studies/review2`` (run outside CI, tt only). Not written yet: the ac bench on the schematic at every corner, on row ``lna:spec:s11``.
+     - The LNA schematic sizes M1, M2 and M3 together: M1 41/19 and M3 70/50 fingers of 4 µm, R_F 203 Ω, every coupling capacitor with its met3 plate counted. The suggested fallback of a cascoded NMOS-only M3 does not help, because it takes no less capacitance at 5 mA.
+     - ``studies/review2`` (run outside CI, tt only). The ac bench on the schematic at every corner (``signoff sim signoff/lna.toml ac --schematic`` on commit d0d3182): S11 -11.63 dB at worst (ss_cold), -10.63 dB with the MiM plates added in ``studies/lna_attempts``; the input budget by hand and from the ac bench in ``doc/lna_design.md``, Input capacitance. Layout and extraction stay open on row ``lna:spec:s11``.
    * - 14
      - The head device of the plan has no room at tt. With an ideal 3.5 mA head current, the PMOS source of the 90/180 µm M1 sits at 1.874 V, above VDD, and at 1.783 V for the 60 mS sizing, which leaves 17 mV for a real device (``case2_m1``).
      - blocks the head-device option
-     - None yet. The LNA schematic holds the M1 current with the other option of the plan (the AC-coupled PMOS gate biased from a replica) unless a head device is shown to fit at every corner.
-     - ``studies/review2`` (run outside CI, tt only). Not written yet: the supply and ac benches at ss_cold and ff_hot, on row ``lna:spec:s11``.
+     - The LNA schematic holds the M1 current with the other option of the plan: the AC-coupled PMOS gate biased from a one-finger replica on five IBIAS units.
+     - ``studies/review2`` (run outside CI, tt only). The supply and ac benches on the schematic at every corner (sign-off runs on commit d0d3182): M1 at 3.76 to 4.57 mA (``studies/lna_attempts``), X1 at 0.78 to 0.89 V, S11 met at every corner.
    * - 15
      - The kit's nfet_01v8 has a channel-noise factor γ of 1.3 to 1.6 and flicker noise at 0.4 to 1.5 times its thermal noise at 0.2 GHz, so M3 takes about three quarters of F - 1. The best schematic point of the plan's studies reads NF 4.42 dB at ss_hot and 5.20 dB at ff_hot, and twice the M3 g_m would be needed, which the current row and S11 do not allow.
      - blocks nf
      - M3 uses current reuse at L = 0.15 µm with its gate strapped at both ends, and three NF attempts that differ in kind are recorded. If they fail, the row stays unmet with its best figure.
-     - The two-ended gate strap exists (``mos_n_w4``, ``studies/gate_resistance``). Drawn that way, the plan's M3 NMOS (68 fingers of 4 µm) has 4.41 Ω of gate resistance by ``islib.mos.gate_resistance``, of which 1.58 Ω is the fingers' own, because each finger's licon and poly run to the bars stay in series, so the LNA layout must cut those or count the rest in the NF budget (row ``islib:cell:lna``). Not written yet: the noise bench at every corner with per-device contributions, and the attempts in ``doc/lna_design.md``, on row ``lna:spec:nf``.
+     - The two-ended gate strap exists (``mos_n_w4``, ``studies/gate_resistance``). Drawn that way, the plan's M3 NMOS (68 fingers of 4 µm) has 4.41 Ω of gate resistance by ``islib.mos.gate_resistance``, of which 1.58 Ω is the fingers' own, because each finger's licon and poly run to the bars stay in series, so the LNA layout must cut those or count the rest in the NF budget (row ``islib:cell:lna``). The noise bench at every corner (``signoff sim signoff/lna.toml noise --schematic`` on commit d0d3182) reads 3.02 to 5.19 dB, and ``studies/lna_attempts`` gives the per-device shares at ff_hot (M3 NMOS 1.324 of F - 1 = 2.304), three attempts (best 4.84 dB at ff_hot), the S11 and NF front, and the gate resistance put back (+0.19 dB), in ``doc/lna_design.md``. The row stays unmet on ``lna:spec:nf``.
    * - 16
      - A mirror whose output is a multi-finger device and whose reference is one finger of another width held its ratio only within 0.76 to 1.30 over the corners.
      - wrong figure
      - Every mirror is built from unit devices, the reference included.
-     - The ``Mirror`` dataclass builds input and output from one unit and places the units by ``islib.placement``. ``test_mirror_holds_its_ratio_over_its_window`` sweeps the output of ``mirror_n`` and ``mirror_p`` over the window that the LNA gives it at tt, ss_hot and ff_cold, asks for 4 and 2 within ±8 % everywhere and within 0.1 % where OUT crosses V(IN) (row 28), and ``test_mirror_drawing_follows_its_row`` reads each unit's drain from the layout's metal. Not written yet: the supply bench's branch currents at every corner, on row ``islib:bench:supply``.
+     - The ``Mirror`` dataclass builds input and output from one unit and places the units by ``islib.placement``. ``test_mirror_holds_its_ratio_over_its_window`` sweeps the output of ``mirror_n`` and ``mirror_p`` over the window that the LNA gives it at tt, ss_hot and ff_cold, asks for 4 and 2 within ±8 % everywhere and within 0.1 % where OUT crosses V(IN) (row 28), and ``test_mirror_drawing_follows_its_row`` reads each unit's drain from the layout's metal. ``studies/lna_attempts`` prints the LNA's branch currents at every corner from the operating point (M2 1.01 to 1.05 mA, M3 NMOS 6.77 to 7.88 mA); the supply bench itself prints only the supply current and node voltages.
    * - 17
      - ngspice ignored ``m=`` on the kit's res_high_po and cap_mim_m3_1 subcircuits, so a parallel pair simulated as one device.
      - wrong figure
      - Parallel resistors and capacitor units are repeated instances, on the kit's subcircuits as on ours.
-     - ``tests/test_views.py::test_no_multiplier_on_instances`` holds every netlist of ours free of ``m=``. ``tests/test_resistor.py::test_resistance_at_tt`` and ``tests/test_mim.py::test_capacitance_matches_the_hand_value`` hold each resistor and capacitor of the library cells to its hand value in ngspice, so a repeat that ngspice ignored would show as a factor of 2 or more.
+     - ``tests/test_views.py::test_no_multiplier_on_instances`` holds every netlist of ours free of ``m=``. ``tests/test_resistor.py::test_resistance_at_tt`` and ``tests/test_mim.py::test_capacitance_matches_the_hand_value`` hold each resistor and capacitor of the library cells to its hand value in ngspice, so a repeat that ngspice ignored would show as a factor of 2 or more. ``tests/test_lna_netlist.py`` does the same for every resistor and MiM capacitor of ``cells/lna.spice``.
    * - 18
      - With RFOUT at 0.72 V at ss_cold and M2 at a low current density, IIP3 fell to -11 to -13 dBm in the first study designs.
      - blocks iip3
      - RFOUT sits at 0.85 V or more at every corner, and M2 runs dense enough that its IM3 stays a minor share.
-     - Not written yet: the iip3 bench at every corner and a test on RFOUT from the supply bench, on row ``lna:spec:iip3``.
+     - ``tests/test_lna_supply.py`` holds RFOUT at 0.85 V or more at every corner from the supply bench (1.19 V at least, ss_hot). Not written yet: the iip3 bench at every corner, on row ``lna:spec:iip3``.
    * - 19
      - The best NF point runs M3 at about twice the cancelling ratio, so a null sweep of IB2 over ±50 % finds no null, which the first plan counted as an error.
      - wrong figure
@@ -144,7 +144,7 @@ A second design review read the plan and the specification and found two more ca
      - With the specification's source connected straight to RFIN and no block outside the chip, RFIN falls to 0.17 V, the M1 NMOS turns off, 3.4 mA flows into the source and S11 is -5.2 dB.
      - blocks s11
      - Each path from RFIN is coupled on chip, and RFIN sits at 0 V DC through a 44 kΩ res_xhigh_po.
-     - Not written yet: the ac bench with the source straight into RFIN at every corner, on row ``lna:spec:s11``.
+     - ``benches/ac.sp`` and ``benches/supply.sp`` put the source straight into RFIN. At every corner RFIN reads 0 V with no DC current into the source (``tests/test_lna_supply.py``, and the sign-off run of the supply bench on commit d0d3182), and S11 is met on the schematic (-11.63 dB at worst). Layout and extraction stay open on row ``lna:spec:s11``.
    * - 24
      - With the feedback via open, X1 goes to VDD and M2 stays biased, because its source is AC-coupled. The plan's mechanism and its gain estimate (+1.4 dB against about +2.6 dB) were wrong.
      - minor

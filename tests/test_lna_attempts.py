@@ -119,3 +119,47 @@ def test_gate_resistance_figures_follow_the_design_sizes():
     for group, (device, fingers, ends) in sizes.items():
         found = getattr(gate_resistance(Mos(device, w=4, l=0.15, fingers=fingers), 48.2, 152.0), ends)
         assert attempts.GATES[group][1] == pytest.approx(found, abs=0.005), group
+
+
+def test_plate_of_a_shared_array_by_hand():
+    """C1N: 4 units of 25.75 um in 2 x 2 on one met3 plate, capm.2a (0.84 um) between units
+    and 0.5 um of plate beyond the capm on every side."""
+    found = {name: (net, farads) for name, net, farads in attempts.plates(Lna())}
+    side = 2 * 25.75 + 0.84 + 2 * 0.5
+    assert found["C1N"] == ("G1N", pytest.approx(side ** 2 * 12.4e-18, rel=1e-6))
+    assert set(found) == {"C1N", "C1P", "C3N", "C3P", "CF", "C2"}
+
+
+def test_plates_sit_before_the_end_of_the_subcircuit():
+    text = attempts.with_plates(NETLIST, Lna())
+    added = [line for line in text.splitlines() if line.startswith("CPLATE_")]
+    assert [line.split()[1:3] for line in added] == [["G1N", "VSS"], ["G1P", "VSS"], ["G3N", "VSS"], ["G3P", "VSS"],
+                                                    ["F", "VSS"], ["S2", "VSS"]]
+    assert text.rstrip().endswith(".ends lna")
+
+
+GATE_DECK = """one finger's gate capacitance, by the operating point and by an ac run
+{header}
+.param vdd=1.8
+Xm d g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
+Vd d 0 dc 0.9
+Vg g 0 dc 0.7 ac 1
+.control
+op
+let by_op = (@m.xm.msky130_fd_pr__nfet_01v8[cgg] + @m.xm.msky130_fd_pr__nfet_01v8[cgso] + @m.xm.msky130_fd_pr__nfet_01v8[cgdo])*1e15
+echo "by_op = $&by_op"
+ac lin 1 1e9 1e9
+let by_ac = -imag(i(vg))/(2*pi*1e9)*1e15
+echo "by_ac = $&by_ac"
+.endc
+.end
+"""
+
+
+def test_gate_capacitance_of_the_budget_matches_an_ac_run(tmp_path):
+    """The input budget adds C_gso and C_gdo to C_gg, which the model reports without them; with
+    the drain held, the gate's ac current must give the same capacitance."""
+    text = attempts.spice(tmp_path, GATE_DECK.format(header=attempts.device_noise.corner_header("tt")))
+    found = attempts.device_noise.read_figures(tmp_path, text, ["by_op", "by_ac"])
+    assert 3.0 < found["by_op"] < 8.0
+    assert found["by_op"] == pytest.approx(found["by_ac"], rel=0.01)

@@ -109,6 +109,12 @@ The resistance in the table comes from the ngspice run of `tests/test_resistor.p
 
 The extraction in the sign-off run on commit 0733887 adds 2.67 pF of wiring between TOP and BOT of `mim_dcblock`, which is 4.5 % of its 60 pF. Magic counts the met4 sheet's overlap with met3 through the capm (0.084 fF/µm² over 31,500 µm²), although the capm shields it in silicon, so every extracted MiM capacitor reads 4 to 5 % high, and the LNA's capacitors must be sized with that in mind. A met4 comb over the via3 columns in place of the full cover raised the figure to 3.22 pF in a trial extraction, because Magic also counts the fringe of every strip's edge, so the top plate stays fully covered. In the same sign-off extraction the wiring adds 20.4 fF across A and 20.3 fF across B of `mim_array`, and the top plates see 10.2 and 11.0 fF to the dummies' VSS, because B's units sit beside the end dummies.
 
+## The LNA schematic
+
+`islib/lna.py` holds the noise-cancelling LNA: the `Lna` dataclass with every size and value, and its schematic built from library cells into `cells/lna.spice` (generated; `make update-views` writes it with the other views). It has the ports RFIN, RFOUT, IBIAS, IB2, VDD and VSS, and the inner nets X1, S2 and VG2, which the benches read as `xdut.x1`, `xdut.s2` and `xdut.vg2`. Every device is the kit's: nfet_01v8, pfet_01v8, res_high_po, res_xhigh_po and cap_mim_m3_1, each repeated segment or unit its own instance.
+
+`benches/ac.sp`, `benches/noise.sp` and `benches/supply.sp` put the specification's source, an EMF behind 50 Ω, straight into RFIN; the noise bench's source resistor is noiseless, and `islib/measure/` adds the 290 K source. `signoff/lna.toml` holds the cell `lna` on its schematic (`layout = ""`) with these benches until the layout exists, so `signoff sim signoff/lna.toml ac --schematic` runs the rows at the five corners. `doc/lna_design.md` gives the sizes, the operating point, the input and noise budgets, the corner table and the NF attempts, each with the run that made it. On the schematic every binding row is met except NF (5.19 dB at ff_hot) and NF under mismatch (1 sample of 30 over 4 dB), which stay on `signoff/pending`.
+
 ## Mirror ratio over the output window
 
 Each mirror is held to its ratio over the output window that the LNA will give it, not only where OUT sits at V(IN). An NMOS mirror sinks the M2 source at S2 (about 0.4 V) and feeds PMOS diodes, whose gates sit at 0.44 to 1.01 V over the corners in single-finger kit runs, so its window is 0.3 to 1.2 V from OUT to VSS. A PMOS mirror feeds NMOS diodes (0.66 to 0.90 V) and the M2 replica stack, whose top is VG2 (about 1.17 to 1.36 V), so its window is 0.4 to 1.4 V. `islib/measure/mirror.py` takes the swept output and gives the ratio error at each point, the worst point and the output resistance from a straight-line fit over the window.
@@ -160,9 +166,10 @@ Every rule value in `islib/tech.py` is held to the kit's own decks at test time.
 
 | Path | Contents |
 |---|---|
-| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `current.py` with the current-density limits, `route.py` with the router, `assembly.py` with cells built from cells, `cells.py` with the one list of cells, `checks/rings.py` with the guard-ring check, `measure/` with the measurements, `analysis.py` with the hand analysis of the LNA |
+| `islib/` | dataclasses, generators, netlist and LEF writers, `tech.py` with layers and rule values, `current.py` with the current-density limits, `route.py` with the router, `assembly.py` with cells built from cells, `cells.py` with the one list of cells, `checks/rings.py` with the guard-ring check, `measure/` with the measurements, `analysis.py` with the hand analysis of the LNA, `lna.py` with the LNA schematic |
 | `cells/`, `lef/` | committed netlists and LEF, generated |
 | `signoff/` | sign-off configuration, the specification copied from the lock, and `pending` |
 | `tests/` | pytest cases, which build their inputs in temporary folders |
-| `doc/` | the design review table, and the hand analysis of the LNA (`lna_analysis.md`) |
-| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts), `gate_resistance` (the gate resistance of a two-ended MOS array by hand and from Magic's RC extraction), `device_noise` (γ, flicker noise and small-signal figures of single kit devices at the LNA's current densities, in committed tables), `hand_analysis` (the hand figures of the LNA at the plan's budget point, from those tables) and `review2` (device runs for the second design review) |
+| `doc/` | the design review table, the hand analysis of the LNA (`lna_analysis.md`) and the LNA schematic's design (`lna_design.md`) |
+| `benches/` | the LNA's ngspice benches, which `signoff/lna.toml` runs |
+| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts), `gate_resistance` (the gate resistance of a two-ended MOS array by hand and from Magic's RC extraction), `device_noise` (γ, flicker noise and small-signal figures of single kit devices at the LNA's current densities, in committed tables), `hand_analysis` (the hand figures of the LNA at the plan's budget point, from those tables), `lna_attempts` (the LNA schematic at the five corners, its NF attempts, the S11 and NF front, the MiM plates and the noise that the kit's models leave out) and `review2` (device runs for the second design review) |
