@@ -8,7 +8,7 @@ VIEWS := gds spice lef
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views check test check-rings signoff update-views sweep route-probe hand-analysis clean
+.PHONY: all venv views check test check-rings signoff update-views sweep route-probe hand-analysis crossings clean
 
 all: venv views
 
@@ -62,6 +62,18 @@ route-probe: venv
 hand-analysis: venv
 	$(PY) studies/device_noise/noise.py build/device_noise -j 2
 	$(PY) studies/hand_analysis/tables.py
+
+# the LNA schematic at the crossings of transistor and passive corners, outside CI; writes
+# studies/crossings/crossings.md. signoff sim exits 1 when a row is missed, which the table
+# shows, and 2 when it cannot run; table.py refuses a missing or garbled figure.
+CROSSING_RUNS := $(foreach bench,ac noise supply,build/signoff/crossings.sim.$(bench))
+crossings: venv
+	rm -rf $(CROSSING_RUNS)
+	for bench in ac noise supply; do \
+		signoff sim studies/crossings/crossings.toml $$bench --schematic --samples 0; \
+		[ $$? -le 1 ] || exit 1; \
+	done
+	$(PY) studies/crossings/table.py
 
 clean:
 	rm -rf build

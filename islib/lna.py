@@ -41,6 +41,7 @@ class Lna:
     m3p_units: int = 3
     m3n_units: int = 3
 
+    rf_segments: int = 2
     rf_l: float = 0.51
     rl3_l: float = 2.07
     bias_l: float = 6.0
@@ -84,8 +85,9 @@ class Lna:
             ("C1P", mim(self.c1p_units, self.c1p_w), {"TOP": "RFIN", "BOT": "G1P"}),
             ("C3N", mim(self.c3n_units, self.c3n_w), {"TOP": "RFIN", "BOT": "G3N"}),
             ("C3P", mim(self.c3p_units, self.c3p_w), {"TOP": "RFIN", "BOT": "G3P"}),
-            ("CF", mim(self.cf_units, self.cf_w), {"TOP": "RFIN", "BOT": "F"}),
-            ("RF", resistor("res_high_po", 5.73, self.rf_l, (2,)), {"A": "F", "B": "X1", **rails}),
+            # R_F from RFIN, and C_F with its met3 plate on X1, so that no plate loads RFIN through it
+            ("RF", resistor("res_high_po", 5.73, self.rf_l, (self.rf_segments,)), {"A": "RFIN", "B": "F", **rails}),
+            ("CF", mim(self.cf_units, self.cf_w), {"TOP": "F", "BOT": "X1"}),
             ("RIN", xhigh, {"A": "RFIN", "B": "VSS", **rails}),
 
             # M1 and its bias

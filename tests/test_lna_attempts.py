@@ -134,7 +134,7 @@ def test_plates_sit_before_the_end_of_the_subcircuit():
     text = attempts.with_plates(NETLIST, Lna())
     added = [line for line in text.splitlines() if line.startswith("CPLATE_")]
     assert [line.split()[1:3] for line in added] == [["G1N", "VSS"], ["G1P", "VSS"], ["G3N", "VSS"], ["G3P", "VSS"],
-                                                    ["F", "VSS"], ["S2", "VSS"]]
+                                                    ["X1", "VSS"], ["S2", "VSS"]]
     assert text.rstrip().endswith(".ends lna")
 
 

@@ -46,7 +46,7 @@ def test_ports_and_no_multiplier():
 
 
 RESISTORS = {  # group, the two nets it joins, and its segments as (in series, in parallel)
-    "RF": ("F", "X1", 2, 1),
+    "RF": ("RFIN", "F", 2, 1),
     "RL3": ("VDD", "RFOUT", 2, 2),
     "RIN": ("RFIN", "VSS", 1, 1),
     "RB1N": ("X1", "G1N", 1, 1),
@@ -104,7 +104,7 @@ def test_cascode_divider(tmp_path):
 
 
 CAPACITORS = {"C1N": ("RFIN", "G1N"), "C1P": ("RFIN", "G1P"), "C3N": ("RFIN", "G3N"), "C3P": ("RFIN", "G3P"),
-              "CF": ("RFIN", "F"), "C2": ("X1", "S2"), "CK": ("GK", "VSS"), "CG2": ("VG2", "VSS"),
+              "CF": ("F", "X1"), "C2": ("X1", "S2"), "CK": ("GK", "VSS"), "CG2": ("VG2", "VSS"),
               "CCAS": ("VCAS", "VSS")}
 
 

@@ -127,9 +127,10 @@ def kit_root():
     return Path(root) / "sky130A" / "libs.tech" / "combined"
 
 
-def corner_header(corner):
-    """The model includes of one corner, composed as the sign-off composes them."""
-    process, resistor, rescap, _ = CORNERS[corner]
+def corner_header(corner, files_of=None):
+    """The model includes of one corner, composed as the sign-off composes them. `files_of`
+    gives (process, resistor, rescap, temperature) for a corner that CORNERS does not hold."""
+    process, resistor, rescap, _ = files_of or CORNERS[corner]
     combined = kit_root()
     files = [
         f"continuous/parameters_fet_{process}.spice",
