@@ -150,7 +150,8 @@ def main(argv=None):
         commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
         if subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "cells", "benches", "islib",
-                           "studies/crossings"], capture_output=True, text=True, check=True).stdout.strip():
+                           "signoff/lna.limits.toml", "studies/crossings/crossings.toml", "studies/crossings/table.py"],
+                          capture_output=True, text=True, check=True).stdout.strip():
             commit += " with a changed working tree"
         text = write(values, limits, corners, crossings,
                      f"from signoff sim studies/crossings/crossings.toml ac, noise and supply --schematic on commit {commit}")
