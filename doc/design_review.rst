@@ -94,7 +94,7 @@ A second design review read the plan and the specification and found two more ca
      - The input cannot hold the M1 and M3 that the NF and the cancellation need. At tt, M1 sized for g_m1 = 60 mS on 3.5 mA takes 0.45 pF and reaches only R_in = 70 Ω, and a 55 mS M3 at 5 mA takes 0.94 pF with current reuse or 0.98 pF as a cascoded NMOS. With the DC-block plate and the extraction allowance the input holds 2.01 pF against the 1.2 pF budget, so S11 at 1.5 GHz is -7.4 dB at R_in = 50 Ω (``case2_m1``, ``case2_m3``, ``case2_m3_reuse``).
      - blocks s11
      - The LNA schematic sizes M1, M2 and M3 together: M1 41/19 and M3 70/50 fingers of 4 µm, R_F 203 Ω, every coupling capacitor with its met3 plate counted. The suggested fallback of a cascoded NMOS-only M3 does not help, because it takes no less capacitance at 5 mA.
-     - ``studies/review2`` (run outside CI, tt only). The ac bench on the schematic at every corner (``signoff sim signoff/lna.toml ac --schematic`` on commit d0d3182): S11 -11.63 dB at worst (ss_cold), -10.63 dB with the MiM plates added in ``studies/lna_attempts``; the input budget by hand and from the ac bench in ``doc/lna_design.md``, Input capacitance. Layout and extraction stay open on row ``lna:spec:s11``.
+     - ``studies/review2`` (run outside CI, tt only). The ac bench on the schematic at every corner (``signoff sim signoff/lna.toml ac --schematic`` on commit d0d3182): S11 -11.63 dB at worst (ss_cold), -10.63 dB with the MiM plates added in ``studies/lna_attempts``. Commit fac80d0 then moved C_F to the X1 side of R_F, so its plate no longer loads RFIN: with the plates -11.34 dB at ss_cold, and -10.34 dB at ff_highrc_hot, a crossing kept as a corner (``studies/crossings``). The input budget by hand and from the ac bench is in ``doc/lna_design.md``, Input capacitance. Layout and extraction stay open on row ``lna:spec:s11``.
    * - 14
      - The head device of the plan has no room at tt. With an ideal 3.5 mA head current, the PMOS source of the 90/180 µm M1 sits at 1.874 V, above VDD, and at 1.783 V for the 60 mS sizing, which leaves 17 mV for a real device (``case2_m1``).
      - blocks the head-device option

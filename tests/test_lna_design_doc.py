@@ -56,3 +56,28 @@ def test_design_shares_are_the_study_s():
 def test_a_missing_section_fails(text, heading):
     with pytest.raises(AssertionError):
         section(text, heading)
+
+
+CROSSINGS = (ROOT / "studies" / "crossings" / "crossings.md").read_text()
+SHARES = (ROOT / "studies" / "crossings" / "shares.md").read_text()
+
+
+def test_crossing_rows_are_the_study_s():
+    doc = rows(section(DOC, "Crossings").split("\n\n- ")[0])
+    study = rows(section(CROSSINGS, "Each row at each crossing"))
+    assert len(doc) == len(study) == 8
+    for mine, theirs in zip(doc, study):
+        assert mine.split("|")[1] == theirs.split("|")[1]
+        assert numbers(mine.split("|", 2)[2]) == numbers(re.sub(r"\([+-]\d+\.\d+\)", "", theirs.split("|", 2)[2]))
+
+
+def test_crossing_shares_are_the_study_s():
+    table = section(DOC, "Crossings")
+    doc = [row for row in rows(table) if "passives" in row or "nominal" in row]
+    study = {row.split("|")[1].strip(): numbers(row.split("|", 2)[2]) for row in rows(SHARES)
+             if row.count("|") > 8}
+    assert len(doc) == 6
+    for row in doc:
+        name = row.split("|")[1].split("(")[0].strip()
+        # F - 1, NF, M3N, RF, M3P and M2 are the study's first six columns
+        assert numbers(row.split("|", 2)[2]) == study[name][:6], name

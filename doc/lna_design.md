@@ -2,23 +2,24 @@
 
 This is the noise-cancelling LNA of `../shared/architecture.md` (The LNA) as revised after the second review, at schematic level. `islib/lna.py` holds every size and value in the `Lna` dataclass and builds `cells/lna.spice` from library cells: kit devices only, mirrors of unit devices, every repeated resistor segment and MiM unit its own instance, and no `m=`. The layout is not drawn yet.
 
-Two runs made the figures here, both on commit d0d3182:
+These runs made the figures here:
 
-- **sign-off runs**: `signoff sim signoff/lna.toml ac --schematic`, and the same for `noise` and `supply`, at the five corners, with the 30 mismatch samples of the noise bench at tt. They print the rows and each bench's figures per corner.
-- **the study**: `studies/lna_attempts/attempts.py`, written to `studies/lna_attempts/attempts.md` (first line: commit d0d3182). It runs the same benches with the same corner set-up, so its design figures equal the sign-off runs' to the last digit printed, and adds the branch currents, the three NF attempts, the S11 and NF front, the MiM plates, the per-device noise shares and the noise that the kit's models leave out.
+- **sign-off runs**: `signoff sim signoff/lna.toml ac --schematic`, and the same for `noise` and `supply`, on commit fac80d0, at the five corners of the specification and the two crossings kept as corners (Crossings below), with the 30 mismatch samples of the noise bench at tt. They print the rows and each bench's figures per corner.
+- **the study**: `studies/lna_attempts/attempts.py` on commit fac80d0, written to `studies/lna_attempts/attempts.md`. It runs the same benches with the same corner set-up at the five corners, so its design figures equal the sign-off runs' to the last digit printed, and adds the branch currents, the three NF attempts, the S11 and NF front, the MiM plates, the per-device noise shares and the noise that the kit's models leave out.
+- **the crossings**: `make crossings` on commit 4b88667 (`studies/crossings/crossings.md`) and `studies/crossings/shares.py` on the same commit (`studies/crossings/shares.md`). Commits fac80d0 and 4b88667 hold the same netlist and benches.
 
 ## Circuit
 
 RFIN sits at 0 V DC through a 44 kΩ res_xhigh_po to VSS, and each path from RFIN has its own MiM coupling, so the specification's source connects straight to RFIN.
 
 - **M1** is the split-gate `InverterPair` (41 NMOS and 19 PMOS fingers of 4/0.15 µm) from RFIN to X1. The NMOS gate G1N is coupled by C_1N and biased from X1 through 44 kΩ, so the inverter biases itself. The PMOS gate G1P is coupled by C_1P and biased through 44 kΩ from a one-finger PMOS replica R1P, which carries five IBIAS mirror units (250 µA).
-- **R_F and C_F** feed back from X1 to RFIN: two res_high_po segments of 5.73 × 0.51 µm in series (203 Ω by the kit model's hand figures, `tests/test_lna_netlist.py`) in series with C_F (13.4 pF).
+- **R_F and C_F** feed back from X1 to RFIN: two res_high_po segments of 5.73 × 0.51 µm in series (203 Ω by the kit model's hand figures, `tests/test_lna_netlist.py`) from RFIN to F, and C_F (13.4 pF) from F to X1.
 - **M2** (28 fingers of 4/0.3 µm) drives RFOUT from VG2, with its source S2 AC-coupled from X1 by C_2 (43.0 pF) and held by the NMOS sink (42 fingers of 4/0.5 µm), whose gate GK mirrors the IB2 diode D2 through 44 kΩ.
 - **VG2** comes from one current through a stack: the PMOS mirror P2/O2 at twice the current of the leg L2, which IB2 sets, into the replica R2 of M2, which stands on the triode T2 (2/4 µm) gated from the replica's gate VG2R; VG2 follows through 44 kΩ and a 1.6 pF decoupling capacitor.
 - **M3** uses current reuse: the NMOS M3N (70 fingers of 4/0.15 µm) under the cascode M3C (138 fingers, its gate on VCAS = 0.75 VDD from a res_xhigh_po divider), and the PMOS M3P (50 fingers) from VDD, both into RFOUT, each gate coupled from RFIN (C_3N 8.9 pF, C_3P 3.5 pF) and biased from a one-finger replica through 44 kΩ. R3N carries three units from a PMOS mirror of IBIAS, R3P three IBIAS units.
 - **R_L3**, two parallel pairs of two 5.73 × 2.07 µm res_high_po segments in series (190 Ω), loads RFOUT from VDD.
 
-The MiM capacitors take 0.040 mm² in all (0.038 mm² in the plan's budget). Every coupling capacitor turns its met3 plate to the gate side, C_F to F (the R_F side) and C_2 to S2.
+The MiM capacitors take 0.040 mm² in all (0.038 mm² in the plan's budget). Every coupling capacitor turns its met3 plate to the gate side, C_F to X1 and C_2 to S2. C_F sat on the RFIN side of R_F until commit fac80d0, with its plate on F, where the plate (88 fF) loaded RFIN through C_F. With the plates counted, moving C_F to the X1 side took S11 at ss_cold from -10.63 to -11.34 dB (`studies/lna_attempts/attempts.md` on commits ae8ce0b and fac80d0) and at ff_highrc_hot from -9.77 dB, a miss, to -10.34 dB (`studies/crossings/shares.py`, run on the tree before the change and not committed, and on 4b88667). NF with the plates rose 0.03 dB at ff_hot (5.20 to 5.23 dB), and gain did not move.
 
 ### Sizes against the plan's starting point
 
@@ -31,7 +32,7 @@ The MiM capacitors take 0.040 mm² in all (0.038 mm² in the plan's budget). Eve
 | M3 | NMOS 272 µm, cascode 552 µm at about 7.5 mA, PMOS 236 µm at about 4.9 mA | NMOS 70 × 4 µm, cascode 138 × 4 µm at 7.28 mA, PMOS 50 × 4 µm at 5.35 mA |
 | R_L3 | about 190 Ω | 190 Ω |
 
-R_F is lower than the plan's, because at these sizes an R_F near the plan's 260 Ω leaves S11 at -8.77 dB once the MiM plates are counted (the front below). M2 is wider and runs at 1.03 mA, which brings it nearer the cancellation condition.
+R_F is lower than the plan's, because at these sizes an R_F near the plan's 260 Ω leaves S11 at -9.18 dB once the MiM plates are counted (the front below). M2 is wider and runs at 1.03 mA, which brings it nearer the cancellation condition.
 
 ## Operating point
 
@@ -45,7 +46,7 @@ From the sign-off run of the supply bench (V) and the study (branch currents, mA
 | ff_hot | 14.21 | 0.885 | 0.719 | 1.271 | 0.776 | 0.695 | 1.561 | 4.57 | 1.05 | 7.88 | 5.82 |
 | ff_cold | 12.53 | 0.885 | 0.780 | 1.259 | 0.798 | 0.502 | 1.394 | 4.01 | 1.01 | 6.80 | 4.43 |
 
-RFIN reads 0 V and no DC current flows into the source at any corner. IBIAS and IB2 stay at least 0.86 V under VDD, and RFOUT at 1.19 V or more, above the 0.85 V that review row 18 asks (`tests/test_lna_supply.py` holds these at every corner). VG2 is an inner net; the plan's 1.5 V pin rule applies to IBIAS and IB2. The current row has 0.79 mA to spare at ff_hot.
+RFIN reads 0 V and no DC current flows into the source at any corner. IBIAS and IB2 stay at least 0.86 V under VDD, and RFOUT at 1.19 V or more (1.18 V at ff_highrc_cold, one of the two crossings kept as corners), above the 0.85 V that review row 18 asks (`tests/test_lna_supply.py` holds these at each of the five corners of the specification). VG2 is an inner net; the plan's 1.5 V pin rule applies to IBIAS and IB2. The current row has 0.79 mA to spare at ff_hot.
 
 ## Input capacitance
 
@@ -59,31 +60,33 @@ By hand at tt (the study, Input capacitance at tt): each path's gate capacitance
 | M3 PMOS | 0.226 | 3.52 | 23.2 | 0.233 |
 | sum | | | | 0.949 |
 
-The ac bench reads C_in = Im(Y_in)/ω of 1.111 pF at 0.5 GHz and 0.841 pF at 1.5 GHz without the plates, 1.179 and 0.927 pF with them. Without plates the hand sum is 0.83 pF; the rest at 0.5 GHz, about 0.28 pF, is M1's C_gd under the gain from RFIN to X1 and the R_F path, which the hand sum leaves out. C_F's plate (88 fF on F) sits behind C_F and so also loads RFIN. The one-finger gate capacitance that the budget uses is held to an ac run of the same device within 1 % (`tests/test_lna_attempts.py`).
+The ac bench reads C_in = Im(Y_in)/ω of 1.111 pF at 0.5 GHz and 0.841 pF at 1.5 GHz without the plates, 1.054 and 0.805 pF with them. Without plates the hand sum is 0.83 pF; the rest at 0.5 GHz, about 0.28 pF, is M1's C_gd under the gain from RFIN to X1 and the R_F path, which the hand sum leaves out. With the plates C_in falls, although the four gate-side plates add 129 fF: C_F's plate (88 fF) on X1 lowers the gain from RFIN to X1 at these frequencies, and with it M1's C_gd as RFIN sees it. This explanation is not split out by a run. The one-finger gate capacitance that the budget uses is held to an ac run of the same device within 1 % (`tests/test_lna_attempts.py`).
 
-The plates cost S11 about 1 dB at the worst corner (-11.63 to -10.63 dB at ss_cold). Their total on the input side is 217 fF, which is why the plan's 0.2 pF allowance at RFIN and the plates are close to the same load.
+The plates cost S11 0.29 dB at the worst of the five corners (-11.63 to -11.34 dB at ss_cold) and 0.35 dB at ff_highrc_hot (-10.69 to -10.34 dB, `studies/crossings/shares.md`).
 
 ## Corner table
 
-From the sign-off runs on commit d0d3182 (gain the least over 0.2 to 1 GHz, NF the greatest over 0.2 to 1 GHz, S11 the greatest over 0.1 to 1.5 GHz). The two right-hand columns are from the study on the same commit.
+From the sign-off runs on commit fac80d0 (gain the least over 0.2 to 1 GHz, NF the greatest over 0.2 to 1 GHz, S11 the greatest over 0.1 to 1.5 GHz). The two right-hand columns are from the study on the same commit for the five corners, and from `studies/crossings/shares.md` for the two kept crossings, where the run with 0.2 pF on top was not made.
 
 | Corner | Gain (dB) | BW (GHz) | S11 (dB) | NF (dB) | Idd (mA) | S11 with plates (dB) | S11 with plates and 0.2 pF (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.60 | 2.37 | -12.49 | 3.92 | 13.09 | -11.48 | -10.19 |
-| ss_hot | 16.46 | 1.97 | -11.86 | 4.44 | 13.72 | -10.79 | -9.64 |
-| ss_cold | 17.64 | 2.04 | -11.63 | 3.02 | 12.24 | -10.63 | -9.49 |
-| ff_hot | 12.80 | 2.78 | -12.10 | 5.19 | 14.21 | -11.79 | -10.45 |
-| ff_cold | 14.04 | 2.98 | -13.32 | 3.88 | 12.53 | -12.29 | -10.85 |
+| tt | 15.60 | 2.37 | -12.49 | 3.92 | 13.09 | -12.32 | -10.92 |
+| ss_hot | 16.46 | 1.97 | -11.86 | 4.44 | 13.72 | -11.43 | -10.23 |
+| ss_cold | 17.64 | 2.04 | -11.63 | 3.02 | 12.24 | -11.34 | -10.11 |
+| ff_hot | 12.80 | 2.78 | -12.10 | 5.19 | 14.21 | -12.09 | -11.23 |
+| ff_cold | 14.04 | 2.98 | -13.32 | 3.89 | 12.53 | -13.32 | -11.70 |
+| ff_highrc_cold | 16.27 | 2.67 | -11.15 | 3.27 | 12.49 | -10.88 | not run |
+| ff_highrc_hot | 15.18 | 2.45 | -10.69 | 4.50 | 14.17 | -10.34 | not run |
 | limit | ≥ 12 | ≥ 1.5 | ≤ -10 | ≤ 4 | ≤ 15 | | |
 | target | 13 | 2 | -11.5 with 0.2 pF | 3.5 | 13 | | |
 
-Every binding row except NF is met at every corner on the schematic: gain by 0.80 dB at ff_hot, bandwidth by 0.47 GHz at ss_hot, S11 by 1.63 dB at ss_cold, current by 0.79 mA at ff_hot. NF misses at ss_hot (4.44 dB) and ff_hot (5.19 dB), and its worst is always at 0.2 GHz, where M3's flicker noise adds to its channel noise. The worst gain is at 1 GHz, and S11 is worst at 1.5 GHz except at ff_hot (0.1 GHz).
+Every binding row except NF is met at every corner on the schematic: gain by 0.80 dB at ff_hot, bandwidth by 0.47 GHz at ss_hot, S11 by 0.69 dB at ff_highrc_hot (1.63 dB at ss_cold among the specification's corners), current by 0.79 mA at ff_hot. NF misses at ss_hot (4.44 dB), ff_hot (5.19 dB) and ff_highrc_hot (4.50 dB), and its worst is always at 0.2 GHz, where M3's flicker noise adds to its channel noise. The worst gain is at 1 GHz, and S11 is worst at 1.5 GHz except at ff_hot (0.1 GHz).
 
-The plan's targets are held only in part: bandwidth at 4 corners of 5 (1.97 GHz at ss_hot), gain at 4 of 5 (12.80 dB at ff_hot), supply current at 2 of 5 (13.09, 13.72 and 14.21 mA at tt and the hot corners), S11 with 0.2 pF at 1 of 5 (-11.69 dB at ff_cold; -10.33 dB at ss_cold), and NF at 1 of 5 (3.02 dB at ss_cold). With the plates and the 0.2 pF together, S11 misses its limit at ss_hot and ss_cold; the 0.2 pF allowance was meant to hold the plates, so once the layout exists its extraction replaces both.
+The plan's targets are held only in part: bandwidth at 4 corners of 5 (1.97 GHz at ss_hot), gain at 4 of 5 (12.80 dB at ff_hot), supply current at 2 of 5 (13.09, 13.72 and 14.21 mA at tt and the hot corners), S11 with 0.2 pF at 1 of 5 (-11.69 dB at ff_cold; -10.33 dB at ss_cold), and NF at 1 of 5 (3.02 dB at ss_cold). With the plates and the 0.2 pF together, S11 still holds its limit at the five corners (-10.11 dB at ss_cold). Once the layout exists, its extraction replaces both.
 
 ## Noise budget
 
-Each device's share of F - 1 at 0.2 GHz at ff_hot, from one noise run that keeps every generator (the study). The shares add up to F - 1 = 2.304 within 0.1 %, or the study refuses the run.
+Each device's share of F - 1 at 0.2 GHz at ff_hot, from one noise run that keeps every generator (the study). The shares add up to F - 1 = 2.305 within 0.1 %, or the study refuses the run.
 
 | Group | Share of F - 1 |
 |---|---|
@@ -104,12 +107,12 @@ Three attempts that differ in kind, each against the design at every corner and 
 
 | Attempt | Change | Worst NF (dB) | F - 1 at ff_hot | Worst S11 (dB) | S11 with 0.2 pF | Other rows |
 |---|---|---|---|---|---|---|
-| design | | 5.19 ff_hot, 4.44 ss_hot | 2.304 | -11.63 | -10.33 | met |
-| m2_cancel | sink 56 fingers, M2 at 1.37 mA, nearer the cancellation condition | 5.01 ff_hot, 4.27 ss_hot | 2.167 | -10.96 | -9.79 | Idd 14.54 mA |
+| design | | 5.19 ff_hot, 4.44 ss_hot | 2.305 | -11.63 | -10.33 | met |
+| m2_cancel | sink 56 fingers, M2 at 1.37 mA, nearer the cancellation condition | 5.01 ff_hot, 4.27 ss_hot | 2.168 | -10.97 | -9.79 | Idd 14.54 mA |
 | m3_pmos | M3 PMOS 70 fingers, g_m split toward the PMOS half | 5.16 ff_hot, 4.44 ss_hot | 2.279 | -10.55 | -9.42 | gain 10.20 dB at ff_hot, misses |
-| rf_high | R_F 236 Ω (rf_l 0.8 µm) | 4.84 ff_hot, 4.09 ss_hot | 2.044 | -10.35 | -9.28 | met |
+| rf_high | R_F 236 Ω (rf_l 0.8 µm) | 4.84 ff_hot, 4.10 ss_hot | 2.045 | -10.35 | -9.28 | met |
 
-- **m2_cancel**: M2's share hardly moves (0.279 to 0.269) while its current grows by a third; what it gains is M3's share (1.324 to 1.217), because more of the output comes through the cancelling path and M3's relative weight falls. The 0.18 dB costs 0.67 dB of S11 and 0.33 mA.
+- **m2_cancel**: M2's share hardly moves (0.279 to 0.269) while its current grows by a third; what it gains is M3's share (1.324 to 1.217), because more of the output comes through the cancelling path and M3's relative weight falls. The 0.18 dB costs 0.66 dB of S11 and 0.33 mA.
 - **m3_pmos**: the wider PMOS runs at a lower current per finger, its share rises (0.289 to 0.327), and RFOUT climbs to 1.44 V, which leaves the PMOS half 0.36 V across it; the gain at ff_hot drops 2.6 dB, and the attempt misses the gain row.
 - **rf_high**: a larger R_F gives R_F a smaller share of the output noise (0.302 to 0.278) and raises the gain from the source, which lowers every share; it is the best attempt, 4.84 dB at ff_hot. It raises R_in, and S11 at ss_cold falls to -10.35 dB, -9.28 dB with 0.2 pF.
 
@@ -117,20 +120,20 @@ None reaches 4 dB. `doc/lna_analysis.md` (The NF floor) needs M3 1.49 times as w
 
 ### The S11 and NF front
 
-R_F against M1's width, each point with the MiM plates, the worst over the five corners (the study, The S11 and NF front).
+R_F against M1's width, each point with the MiM plates, the worst over the five corners of the specification (the study, The S11 and NF front).
 
 | R_F segment (µm) | R_F (Ω) | M1 fingers (N/P) | S11 (dB) | NF (dB) | Gain (dB) | Idd (mA) |
 |---|---|---|---|---|---|---|
-| 0.51 | 203 | 41/19 | -10.63 | 5.20 | 12.76 | 14.21 |
-| 0.65 | 219 | 41/19 | -10.03 | 5.02 | 13.03 | 14.21 |
-| 0.8 | 236 | 41/19 | -9.45 | 4.85 | 13.28 | 14.21 |
-| 1.0 | 259 | 41/19 | -8.77 | 4.64 | 13.59 | 14.21 |
-| 0.51 | 203 | 47/22 | -11.18 | 5.23 | 12.70 | 14.93 |
-| 0.65 | 219 | 47/22 | -10.57 | 5.05 | 12.97 | 14.93 |
-| 0.8 | 236 | 47/22 | -9.98 | 4.87 | 13.24 | 14.93 |
-| 1.0 | 259 | 47/22 | -9.27 | 4.65 | 13.56 | 14.93 |
+| 0.51 | 203 | 41/19 | -11.34 | 5.23 | 12.76 | 14.21 |
+| 0.65 | 219 | 41/19 | -10.65 | 5.04 | 13.03 | 14.21 |
+| 0.8 | 236 | 41/19 | -9.98 | 4.87 | 13.28 | 14.21 |
+| 1.0 | 259 | 41/19 | -9.18 | 4.66 | 13.59 | 14.21 |
+| 0.51 | 203 | 47/22 | -12.00 | 5.26 | 12.69 | 14.93 |
+| 0.65 | 219 | 47/22 | -11.30 | 5.07 | 12.97 | 14.93 |
+| 0.8 | 236 | 47/22 | -10.63 | 4.89 | 13.24 | 14.93 |
+| 1.0 | 259 | 47/22 | -9.83 | 4.68 | 13.56 | 14.93 |
 
-S11 is worst at ss_cold and NF at ff_hot at every point. Along R_F the front trades about 0.17 dB of NF for 0.6 dB of S11; a wider M1 buys 0.55 dB of S11 for 0.72 mA, which leaves 0.07 mA under the current limit. 0.51 µm is the least segment that the res_high_po array takes. The design keeps the point at 0.51 µm and 41/19 fingers, the only point with the plates counted that holds S11 with more than 0.6 dB to spare and 0.79 mA of current, and so leaves the NF at 5.19 dB.
+NF is worst at ff_hot at every point, S11 at ss_cold or ss_hot. Along R_F the front trades about 0.19 dB of NF for 0.7 dB of S11; a wider M1 buys 0.66 dB of S11 for 0.72 mA, which leaves 0.07 mA under the current limit. 0.51 µm is the least segment that the res_high_po array takes. The crossing ff_highrc_hot, where high resistors raise R_in, reads 0.69 dB more S11 than the worst of these corners on the schematic and -10.34 dB with the plates (Crossings below), so R_F cannot rise without S11 missing there once the plates are drawn. The design keeps 0.51 µm and 41/19 fingers, and so leaves the NF at 5.19 dB.
 
 ## Noise that the kit's models leave out
 
@@ -138,21 +141,53 @@ Two netlist edits of the study put it back at ff_hot, 0.2 GHz (the study, Noise 
 
 | Netlist | F - 1 | NF (dB) |
 |---|---|---|
-| design | 2.304 | 5.19 |
+| design | 2.305 | 5.19 |
 | every res_xhigh_po segment as a plain resistor of its tt value | 2.324 | 5.22 |
 | each RF gate behind its gate resistance | 2.453 | 5.38 |
 
-- **Bias resistors.** The body of res_xhigh_po is a behavioural element, which .noise leaves noiseless. As plain resistors, the fifteen segments take 0.025 of F - 1: the M3 NMOS and PMOS gate feeds 0.0085 and 0.0059, VG2's 0.0055, RFIN's hold 0.0016, M1's two 0.0013 each, the cascode divider's eight segments 0.0010 and the sink's feed 0.0001. F - 1 itself grows by 0.020 (0.03 dB), because the plain resistors keep their tt value at ff_hot and move the rest a little. RFIN's hold checks by hand: a resistor from RFIN to ground injects its noise current at the same node as the source's, so its share is R_s/R · T/290 K = 50/44,043 · 398/290 = 0.00156, against 0.0016 from ngspice.
-- **Gate resistance.** The kit's models have no gate resistance. With M3's halves contacted at both ends (4.29 and 6.06 Ω by `islib.mos.gate_resistance`) and M1's at one end as `InverterPair` is drawn today (19.0 and 41.0 Ω), F - 1 grows by 0.149 (0.19 dB), of which M3's NMOS takes 0.125, about 0.03 per ohm. A gate resistor in a path that carried all of the gain from RFIN would take 4 R_g/R_s · T/290 K = 4 · 4.29/50 · 1.37 = 0.47 by hand; the 0.125 from ngspice matches a share of about half (0.51) of the voltage gain through the M3 NMOS path, which this study does not measure on its own. The plan's figure of about 1 Ω for M3's gate is not what the two-ended `mos_n_w4` strip gives (review row 15): the licon and the poly's run to each bar stay in series with every finger. The layout of M3 must cut that or the NF takes about 0.19 dB more.
+- **Bias resistors.** The body of res_xhigh_po is a behavioural element, which .noise leaves noiseless. As plain resistors, the fifteen segments take 0.025 of F - 1: the M3 NMOS and PMOS gate feeds 0.0085 and 0.0059, VG2's 0.0055, RFIN's hold 0.0016, M1's two 0.0013 each, the cascode divider's eight segments 0.0010 and the sink's feed 0.0001. F - 1 itself grows by 0.019 (0.03 dB), because the plain resistors keep their tt value at ff_hot and move the rest a little. RFIN's hold checks by hand: a resistor from RFIN to ground injects its noise current at the same node as the source's, so its share is R_s/R · T/290 K = 50/44,043 · 398/290 = 0.00156, against 0.0016 from ngspice.
+- **Gate resistance.** The kit's models have no gate resistance. With M3's halves contacted at both ends (4.29 and 6.06 Ω by `islib.mos.gate_resistance`) and M1's at one end as `InverterPair` is drawn today (19.0 and 41.0 Ω), F - 1 grows by 0.148 (0.19 dB), of which M3's NMOS takes 0.125, about 0.03 per ohm. A gate resistor in a path that carried all of the gain from RFIN would take 4 R_g/R_s · T/290 K = 4 · 4.29/50 · 1.37 = 0.47 by hand; the 0.125 from ngspice matches a share of about half (0.51) of the voltage gain through the M3 NMOS path, which this study does not measure on its own. The plan's figure of about 1 Ω for M3's gate is not what the two-ended `mos_n_w4` strip gives (review row 15): the licon and the poly's run to each bar stay in series with every finger. The layout of M3 must cut that or the NF takes about 0.19 dB more.
 
 With both put back, NF at ff_hot would read about 5.4 dB; the schematic's 5.19 dB leaves them out, as the sign-off's netlist does.
 
+## Crossings
+
+The specification's corners pair slow transistors with high passives and fast with low. `studies/crossings` runs the same benches at the eight crossings that these pairs leave out (`studies/crossings/crossings.md`, figure and margin):
+
+| Crossing | Gain (dB) | BW (GHz) | S11 (dB) | NF (dB) | Idd (mA) |
+|---|---|---|---|---|---|
+| ss_lowrc_cold | 15.05 | 2.37 | -13.58 | 3.60 | 12.25 |
+| ss_lowrc_hot | 13.74 | 2.33 | -13.32 | 5.16 | 13.73 |
+| ff_highrc_cold | 16.27 | 2.67 | -11.15 | 3.27 | 12.49 |
+| ff_highrc_hot | 15.18 | 2.45 | -10.69 | 4.50 | 14.17 |
+| sf_cold | 16.13 | 2.52 | -12.02 | 3.36 | 12.16 |
+| sf_hot | 15.27 | 2.41 | -12.36 | 4.72 | 13.93 |
+| fs_cold | 15.89 | 2.33 | -12.51 | 3.33 | 12.34 |
+| fs_hot | 14.75 | 2.24 | -12.57 | 4.75 | 13.94 |
+
+- **Gain, bandwidth and current** hold at every crossing with more margin than at the worst corner (13.74 dB against 12.80, 2.24 GHz against 1.97, 14.17 mA against 14.21).
+- **S11** holds at every crossing, but the two fast crossings with high passives hold it with less margin than any corner: -11.15 dB at ff_highrc_cold and -10.69 dB at ff_highrc_hot, against -11.63 dB at ss_cold. High resistors raise R_in: the ac runs of `make crossings` on commit 4b88667 give a parallel input resistance of 73 Ω at 1.5 GHz at ff_highrc_hot against 60 Ω at ff_hot, with the same 0.84 pF. Both crossings are kept as corners in `signoff/lna.toml`, so every sign-off run holds S11 there, and the Corner table above carries them.
+- **NF** misses at the four hot crossings, as it does at ss_hot and ff_hot: 5.16 dB at ss_lowrc_hot, 4.75 dB at fs_hot, 4.72 dB at sf_hot and 4.50 dB at ff_highrc_hot. None is worse than ff_hot's 5.19 dB. They stay on `signoff/pending` under `islib:study:crossings`.
+
+At 125 °C the passives move NF more than the transistors do (`studies/crossings/shares.md`, shares of F - 1 at 0.2 GHz):
+
+| Point | F - 1 | NF (dB) | M3 NMOS | R_F | M3 PMOS | M2 |
+|---|---|---|---|---|---|---|
+| ss_hot (high passives) | 1.778 | 4.44 | 1.067 | 0.263 | 0.198 | 0.201 |
+| ff_highrc_hot (high passives) | 1.819 | 4.50 | 1.063 | 0.267 | 0.244 | 0.194 |
+| sf_hot (nominal) | 1.967 | 4.72 | 1.163 | 0.279 | 0.223 | 0.231 |
+| fs_hot (nominal) | 1.982 | 4.75 | 1.168 | 0.281 | 0.226 | 0.236 |
+| ss_lowrc_hot (low passives) | 2.279 | 5.16 | 1.338 | 0.294 | 0.239 | 0.295 |
+| ff_hot (low passives) | 2.305 | 5.19 | 1.324 | 0.302 | 0.289 | 0.279 |
+
+With the transistor corner held, going from high to low passives adds 0.50 of F - 1 (ss) and 0.49 (ff); with the passives held, going from ss to ff adds 0.04 and 0.03. At 125 °C res_high_po reads 1.184 times its tt value at the high corner and 0.906 times at the low one (`studies/device_noise/passives.csv`), so R_F and R_L3 move together by a factor of 1.31, and the gain falls 2.72 dB from ss_hot to ss_lowrc_hot. Every share grows with it, M3's NMOS by 0.27 and M2 by 0.09, because the signal at RFOUT falls while the devices' noise does not. How much of this is R_F and how much R_L3 was not run apart. The same lever, R_F, is the one that S11 at ff_highrc_hot holds down (the front above), so these misses cannot be mended without S11 missing there.
+
 ## Mismatch
 
-The sign-off run of the noise bench drew 30 fixed-seed mismatch samples at tt: NF 3.834 to 4.008 dB, σ 0.041 dB. Sample 15 reads 4.008 dB, over the 4 dB limit, so nf_mismatch misses on the schematic in 1 of 30 samples; the nominal 3.92 dB sits only 2 σ under the limit.
+The sign-off run of the noise bench on commit fac80d0 drew 30 fixed-seed mismatch samples at tt: NF 3.812 to 4.042 dB, σ 0.051 dB. Two samples read over the 4 dB limit, the worst sample 17 at 4.042 dB, so nf_mismatch misses on the schematic in 2 of 30 samples; the nominal 3.92 dB sits only 1.5 σ under the limit. On commit d0d3182, before R_F and C_F changed places, the same seeds gave 3.834 to 4.008 dB (σ 0.041, one sample over): the sampler draws for the devices in netlist order, so moving two instances most likely redrew every sample; this was not checked further. The spread between the two sets of 30 is what 30 samples can tell.
 
 ## What was not run
 
 - The layout, extraction and post-layout benches: `cells/lna.spice` is a schematic. The MiM plates and gate resistance are bounded by the study, not extracted.
-- The two-tone, compression and null benches (issue 16), and the corner crossings.
+- The two-tone, compression and null benches, and the crossings of the extracted layout.
 - The hand analysis of `doc/lna_analysis.md` is at the plan's budget point, not at these sizes, so the comparison of hand and simulation on this design stays open on its pending row.
