@@ -8,7 +8,7 @@ VIEWS := gds spice lef
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views check test check-rings signoff update-views sweep route-probe hand-analysis crossings clean
+.PHONY: all venv views check test check-rings signoff update-views sweep route-probe hand-analysis crossings mc clean
 
 all: venv views
 
@@ -74,6 +74,12 @@ crossings: venv
 		[ $$? -le 1 ] || exit 1; \
 	done
 	$(PY) studies/crossings/table.py
+
+# more mismatch samples of the noise and null benches at tt than CI runs, outside CI
+N ?= 300
+mc: venv
+	signoff sim signoff/lna.toml noise null --schematic --corner tt --samples $(N) --out build/mc; \
+	status=$$?; [ $$status -le 1 ] || exit $$status
 
 clean:
 	rm -rf build

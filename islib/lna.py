@@ -46,6 +46,7 @@ class Lna:
     rl3_l: float = 2.07
     bias_l: float = 6.0
     cascode_l: float = 5.0
+    cascode_segments: tuple = (2, 6)
 
     cf_units: int = 10
     cf_w: float = 25.75
@@ -122,7 +123,7 @@ class Lna:
             ("RB3P", xhigh, {"A": "B3P", "B": "G3P", **rails}),
             ("R3N", mos(n, FINGER, 0.15, 1), {"D": "B3N", "G": "B3N", "S": "VSS", "B": "VSS"}),
             ("R3P", mos(p, FINGER, 0.15, 1), {"D": "B3P", "G": "B3P", "S": "VDD", "B": "VDD"}),
-            ("RCAS", resistor("res_xhigh_po", 0.35, self.cascode_l, (2, 6)),
+            ("RCAS", resistor("res_xhigh_po", 0.35, self.cascode_l, self.cascode_segments),
              {"A1": "VDD", "B1": "VCAS", "A2": "VCAS", "B2": "VSS", **rails}),
             ("CCAS", decap, {"TOP": "VCAS", "BOT": "VSS"}),
             ("RL3", resistor("res_high_po", 5.73, self.rl3_l, (2, 2)),
