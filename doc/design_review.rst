@@ -119,12 +119,12 @@ A second design review read the plan and the specification and found two more ca
      - With RFOUT at 0.72 V at ss_cold and M2 at a low current density, IIP3 fell to -11 to -13 dBm in the first study designs.
      - blocks iip3
      - RFOUT sits at 0.85 V or more at every corner, and M2 runs dense enough that its IM3 stays a minor share.
-     - ``tests/test_lna_supply.py`` holds RFOUT at 0.85 V or more at every corner from the supply bench (1.19 V at least, ss_hot). Not written yet: the iip3 bench at every corner, on row ``lna:spec:iip3``.
+     - ``tests/test_lna_supply.py`` holds RFOUT at 0.85 V or more at every corner from the supply bench (1.19 V at least, ss_hot). The iip3 bench at every corner (``signoff sim signoff/lna.toml iip3 --schematic`` on commit 8932b67) reads -10.98 dBm at ss_hot and misses the row at four corners; ``studies/iip3_levers`` and ``doc/lna_design.md`` (Large-signal benches) show that no single change of R_L3, M2 or the cascode bias moves ss_hot by more than 0.3 dB. The row stays open on ``lna:spec:iip3``.
    * - 19
      - The best NF point runs M3 at about twice the cancelling ratio, so a null sweep of IB2 over ±50 % finds no null, which the first plan counted as an error.
      - wrong figure
      - IB2 is swept from a quarter of nominal to four times nominal, and the bench prints whether the null lies inside the sweep. The residue is a stretch row.
-     - Not written yet: the null bench on the schematic and a measurement test whose minimum lies at an end, on row ``islib:bench:null``.
+     - ``benches/null.sp`` sweeps IB2 from 6.25 to 100 µA in 17 steps and prints ``null_inside``. ``tests/test_measure_null.py`` holds the null search on values whose least lies at either end, and on a stand-in whose null lies past each end of the sweep. On the schematic the null lies inside the sweep at all seven corners, at 25 to 50 µA (sign-off run on commit 0126865).
    * - 20
      - The netlist writer left the gate edges out of ps and pd, but the kit's models set ``permod = 1`` and subtract W themselves, so every inner sidewall was clipped to zero and the source capacitance of ``mos_n`` read 2.3 % low.
      - wrong figure
@@ -154,7 +154,7 @@ A second design review read the plan and the specification and found two more ca
      - M2 does not stay in strong inversion on a -25 dBm two-tone swing (0.04 to 2 mA at the peaks), so its IM3 slope is near 2 and it gives about 27 % of the IM3 at -30 dBm.
      - minor
      - The plan no longer claims strong inversion, and the bench's slope check of 3 ± 0.3 stays as it is.
-     - Not written yet: the iip3 bench's slope check, on row ``islib:bench:iip3``.
+     - ``islib/measure/iip3.py`` refuses an IM3 slope outside 2.7 to 3.3, and ``tests/test_measure_iip3.py`` holds a slope of 2, and 3.31 and 2.69 just outside, as refused. On the schematic the slope reads 2.96 to 3.20, except at ff_hot, where 2.69 is refused (sign-off run on commit 8932b67).
 
 Review of the matched primitives
 --------------------------------

@@ -81,3 +81,18 @@ def test_crossing_shares_are_the_study_s():
         name = row.split("|")[1].split("(")[0].strip()
         # F - 1, NF, M3N, RF, M3P and M2 are the study's first six columns
         assert numbers(row.split("|", 2)[2]) == study[name][:6], name
+
+
+LEVERS = (ROOT / "studies" / "iip3_levers" / "levers.md").read_text()
+
+
+def test_lever_rows_are_the_study_s():
+    doc = rows(section(DOC, "Large-signal benches").split("Which part of the LNA")[1])
+    study = {row.split("|")[1].strip(): row for row in rows(LEVERS)}
+    names = ["design", "rl3_low", "m2_dense", "vcas_high", "vcas_low"]
+    assert len(doc) == len(names)
+    for row, name in zip(doc, names):
+        cells = [cell.strip() for cell in study[name].split("|")[3:-1]]
+        intercepts = [float(cells[index].split()[0]) for index in (0, 2, 4)]
+        nodes = [float(value) for value in cells[3].split(",")]
+        assert numbers(row.split("|", 2)[2])[-5:] == intercepts + nodes, name

@@ -113,7 +113,7 @@ The extraction in the sign-off run on commit 0733887 adds 2.67 pF of wiring betw
 
 `islib/lna.py` holds the noise-cancelling LNA: the `Lna` dataclass with every size and value, and its schematic built from library cells into `cells/lna.spice` (generated; `make update-views` writes it with the other views). It has the ports RFIN, RFOUT, IBIAS, IB2, VDD and VSS, and the inner nets X1, S2 and VG2, which the benches read as `xdut.x1`, `xdut.s2` and `xdut.vg2`. Every device is the kit's: nfet_01v8, pfet_01v8, res_high_po, res_xhigh_po and cap_mim_m3_1, each repeated segment or unit its own instance.
 
-`benches/ac.sp`, `benches/noise.sp` and `benches/supply.sp` put the specification's source, an EMF behind 50 Ω, straight into RFIN; the noise bench's source resistor is noiseless, and `islib/measure/` adds the 290 K source. `signoff/lna.toml` holds the cell `lna` on its schematic (`layout = ""`) with these benches until the layout exists, so `signoff sim signoff/lna.toml ac --schematic` runs the rows at the five corners of the specification and at ff_highrc_cold and ff_highrc_hot, two crossings of fast transistors with high passives that hold S11 with less margin than any of those corners. `make crossings` runs the eight crossings that the specification's corners leave out (`studies/crossings`). `doc/lna_design.md` gives the sizes, the operating point, the input and noise budgets, the corner table and the NF attempts, each with the run that made it. On the schematic every binding row is met except NF (5.19 dB at ff_hot) and NF under mismatch (2 samples of 30 over 4 dB), which stay on `signoff/pending`.
+`benches/ac.sp`, `benches/noise.sp`, `benches/supply.sp`, `benches/iip3.sp` (two tones), `benches/p1db.sp` (compression) and `benches/null.sp` (the cancellation null against IB2) put the specification's source, an EMF behind 50 Ω, straight into RFIN; the noise bench's source resistor is noiseless, and `islib/measure/` adds the 290 K source. `signoff/lna.toml` holds the cell `lna` on its schematic (`layout = ""`) with these benches until the layout exists, so `signoff sim signoff/lna.toml ac --schematic` runs the rows at the five corners of the specification and at ff_highrc_cold and ff_highrc_hot, two crossings of fast transistors with high passives that hold S11 with less margin than any of those corners. `make crossings` runs the eight crossings that the specification's corners leave out (`studies/crossings`). `doc/lna_design.md` gives the sizes, the operating point, the input and noise budgets, the corner table, the NF attempts, the crossings, the large-signal and null tables and the mismatch spread, each with the run that made it. `make mc N=300` runs more mismatch samples of the noise and null benches at tt. On the schematic every binding row is met except NF (5.19 dB at ff_hot), NF under mismatch (2 samples of 30 over 4 dB) and IIP3 (-10.98 dBm at ss_hot), which stay on `signoff/pending`.
 
 ## Mirror ratio over the output window
 
@@ -172,4 +172,4 @@ Every rule value in `islib/tech.py` is held to the kit's own decks at test time.
 | `tests/` | pytest cases, which build their inputs in temporary folders |
 | `doc/` | the design review table, the hand analysis of the LNA (`lna_analysis.md`) and the LNA schematic's design (`lna_design.md`) |
 | `benches/` | the LNA's ngspice benches, which `signoff/lna.toml` runs |
-| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts), `gate_resistance` (the gate resistance of a two-ended MOS array by hand and from Magic's RC extraction), `device_noise` (γ, flicker noise and small-signal figures of single kit devices at the LNA's current densities, in committed tables), `hand_analysis` (the hand figures of the LNA at the plan's budget point, from those tables), `lna_attempts` (the LNA schematic at the five corners, its NF attempts, the S11 and NF front, the MiM plates and the noise that the kit's models leave out), `crossings` (the LNA schematic at the crossings of transistor and passive corners, `make crossings`) and `review2` (device runs for the second design review) |
+| `studies/` | short studies run outside CI: `sweep` (DRC and LVS at the edges of the limits of every cell dataclass), `junctions` (the netlist's junction capacitance against Magic's extraction), `res_wiring` (the wiring resistance of every resistor terminal from Magic's RC extraction), `route_probe` (the router on small adversarial layouts), `gate_resistance` (the gate resistance of a two-ended MOS array by hand and from Magic's RC extraction), `device_noise` (γ, flicker noise and small-signal figures of single kit devices at the LNA's current densities, in committed tables), `hand_analysis` (the hand figures of the LNA at the plan's budget point, from those tables), `lna_attempts` (the LNA schematic at the five corners, its NF attempts, the S11 and NF front, the MiM plates and the noise that the kit's models leave out), `crossings` (the LNA schematic at the crossings of transistor and passive corners, `make crossings`), `iip3_levers` (IIP3 under single changes of the design) and `review2` (device runs for the second design review) |

@@ -182,12 +182,61 @@ At 125 °C the passives move NF more than the transistors do (`studies/crossings
 
 With the transistor corner held, going from high to low passives adds 0.50 of F - 1 (ss) and 0.49 (ff); with the passives held, going from ss to ff adds 0.04 and 0.03. At 125 °C res_high_po reads 1.184 times its tt value at the high corner and 0.906 times at the low one (`studies/device_noise/passives.csv`), so R_F and R_L3 move together by a factor of 1.31, and the gain falls 2.72 dB from ss_hot to ss_lowrc_hot. Every share grows with it, M3's NMOS by 0.27 and M2 by 0.09, because the signal at RFOUT falls while the devices' noise does not. How much of this is R_F and how much R_L3 was not run apart. The same lever, R_F, is the one that S11 at ff_highrc_hot holds down (the front above), so these misses cannot be mended without S11 missing there.
 
+## Large-signal benches
+
+`benches/iip3.sp` drives two tones at 490 and 510 MHz, -30 dBm each and then -25 dBm each, records 100 ns after 20 ns, and `islib/measure/iip3.py` resamples the record to 10 ps and takes a rectangular Fourier sum at the tones and at the IM3 products (470 and 530 MHz), all of which hold whole cycles. IIP3 is P_in + (P_fund - P_IM3)/2 at -30 dBm, the lesser of the two products, and the IM3 slope between the levels must lie within 3 ± 0.3 or the run is refused. `benches/p1db.sp` steps one 500 MHz tone from a reference at -50 dBm and bisects -32 to 0 dBm to 0.25 dB in its control script; the gain of each step comes from a Fourier sum over 4 cycles from 10 ns. Sign-off runs: `signoff sim signoff/lna.toml iip3 --schematic` on commit 8932b67 and `p1db` on commit 0126865, both at the seven corners.
+
+| Corner | Gain (dB) | IIP3 (dBm) | IM3 slope | IIP3 from the -25 dBm tones (dBm) | P1dB (dBm) |
+|---|---|---|---|---|---|
+| tt | 15.60 | -8.23 | 3.10 | -8.69 | -18.00 |
+| ss_hot | 16.46 | -10.98 | 2.97 | -11.28 | -20.43 |
+| ss_cold | 17.64 | -10.05 | 2.96 | -10.26 | -19.69 |
+| ff_hot | 12.80 | refused | 2.69 | refused | -16.34 |
+| ff_cold | 14.04 | -5.77 | 3.20 | -6.40 | -16.18 |
+| ff_highrc_cold | 16.27 | -7.26 | 3.19 | -7.91 | -17.55 |
+| ff_highrc_hot | 15.18 | -8.72 | 3.18 | -9.41 | -18.58 |
+| limit | | ≥ -8 | 3 ± 0.3 | | ≥ -18 (stretch) |
+
+IIP3 misses at four corners, by 2.98 dB at ss_hot, and at ff_hot the IM3 rises only 2.69 dB per dB, so the bench gives no intercept there. The -25 dBm tones read 0.2 to 0.7 dB lower than the -30 dBm ones, so even -30 dBm is not far below the onset of compression. P1dB misses its stretch row at ss_hot, ss_cold and ff_highrc_hot, and tt reads exactly the limit. Two equal tones compress each tone as much as one tone 4.8 dB stronger, so at -25 dBm per tone the LNA is near its 1 dB point at the slow corners.
+
+The P1dB figure is taken 10 to 18 ns after each step starts, before the 44 kΩ bias feeds and the couplings (time constants of 0.2 to 0.4 µs) settle to the new signal level. A run of the same bisection at tt with a window from 100 to 120 ns, outside the 200 ns per transient that the benches keep to and not committed, read -18.07 dBm, so the bench reads slightly optimistic.
+
+Which part of the LNA makes the IM3 was looked at with `studies/iip3_levers` on commit 0126865 (`levers.md`). It runs the iip3 bench with single changes of the design and also records the intercept that X1 and C3 (the M3 cascode's source) would give on their own, from their tones and IM3 at -30 dBm:
+
+| Lever | tt | ss_hot | ss_cold | X1 and C3 at ss_hot |
+|---|---|---|---|---|
+| design | -8.23 | -10.98 | -10.05 | -6.4, -8.4 |
+| R_L3 8 % lower (rl3_l 1.8 µm) | -8.50 | -10.85 | -10.30 | -5.1, -8.2 |
+| M2 at 20 fingers, denser | -7.89 | -10.70 | -9.72 | -5.4, -8.1 |
+| VCAS at 0.8 VDD | -7.54 | -10.94 | -9.35 | -7.8, -7.7 |
+| VCAS at 0.6 VDD | -10.95 | -11.54 | -12.76 | -3.2, -9.5 |
+
+M1's stage alone (X1) would give -6.4 dBm at ss_hot and M3's NMOS with its cascode (C3) -8.4 dBm, and the output reads 2.6 dB under the lower of them, so both paths add IM3 at RFOUT and the output swing adds more. A lower VCAS drives the cascode toward triode, and the slope falls to 2.1 to 2.3. No single lever moves ss_hot by more than 0.3 dB, and the best of them at tt and ss_cold (VCAS at 0.8 VDD) gives nothing at ss_hot and takes tt's slope to the edge of the window. The miss is the one that the plan's fifth study found in a netlist as strict as ours (-10.7 dBm at ss_hot): the 4.8 dB gain spread between ss_cold and ff_hot, set by ff_hot's gain row, puts the slow corners into the IIP3 limit. A bias that tracks the corner is the lever the plan names for it, and it is not built, so the row stays on `signoff/pending` at -10.98 dBm.
+
+## Cancellation null
+
+`benches/null.sp` injects 1 µA at X1 in one ac run and drives the source alone in another, at 81 points from 0.2 to 1 GHz, for 17 values of IB2 from 6.25 to 100 µA (4 per octave). `islib/measure/null.py` forms residue = |H_out/G_out| / |H_x1/G_x1|, where H is the response to the injected current and G the response to the source. It is 1 when the M2 path alone carried M1's drain current to RFOUT and 0 for perfect cancellation. Sign-off run: `signoff sim signoff/lna.toml null --schematic --samples 0` at the seven corners on commit 0126865.
+
+| Corner | Residue at nominal IB2, worst over 0.2 to 1 GHz (dB) | At 500 MHz (dB) | Null at IB2 (µA) | Residue there (dB) | Null inside the sweep |
+|---|---|---|---|---|---|
+| tt | -22.36 | -23.35 | 35.4 | -28.64 | yes |
+| ss_hot | -23.80 | -25.37 | 35.4 | -29.84 | yes |
+| ss_cold | -24.88 | -28.22 | 25.0 | -28.22 | yes |
+| ff_hot | -20.50 | -20.90 | 50.0 | -29.23 | yes |
+| ff_cold | -20.98 | -21.61 | 35.4 | -26.93 | yes |
+| ff_highrc_cold | -25.04 | -28.39 | 25.0 | -28.39 | yes |
+| ff_highrc_hot | -25.29 | -27.94 | 29.7 | -30.58 | yes |
+
+The residue is worst at 1 GHz at every corner. The null lies at nominal IB2 or up to one octave above it, 1.41 times nominal at tt. The sink mirrors IB2, so M2 would run at about 1.46 mA at tt at the null, against its 1.03 mA: at nominal IB2 the M3 path is stronger than the cancellation condition asks. The m2_cancel attempt (M2 at 1.37 mA) sits near this null, and it lowered M1's share of F - 1 from 0.022 to 0.007, as a deeper null should. The null's position is read on the sweep's grid, so it is good to one step (19 %).
+
 ## Mismatch
 
 The sign-off run of the noise bench on commit fac80d0 drew 30 fixed-seed mismatch samples at tt: NF 3.812 to 4.042 dB, σ 0.051 dB. Two samples read over the 4 dB limit, the worst sample 17 at 4.042 dB, so nf_mismatch misses on the schematic in 2 of 30 samples; the nominal 3.92 dB sits only 1.5 σ under the limit. On commit d0d3182, before R_F and C_F changed places, the same seeds gave 3.834 to 4.008 dB (σ 0.041, one sample over): the sampler draws for the devices in netlist order, so moving two instances most likely redrew every sample; this was not checked further. The spread between the two sets of 30 is what 30 samples can tell.
 
+The sign-off run of the null bench with its 30 samples at tt on commit a9d4b4b gives a residue of -23.56 to -20.99 dB, mean -22.24 dB and σ 0.74 dB, so mean + 3σ is -20.03 dB against the -20 dB stretch row, met by 0.03 dB. That margin is well inside what 30 samples can tell about σ (about ±13 %, or ±0.3 dB on the 3σ point), so another draw of seeds may well miss it. The null moves with mismatch between 35.4 and 42.0 µA of IB2.
+
 ## What was not run
 
 - The layout, extraction and post-layout benches: `cells/lna.spice` is a schematic. The MiM plates and gate resistance are bounded by the study, not extracted.
-- The two-tone, compression and null benches, and the crossings of the extracted layout.
+- The crossings of the extracted layout, the large-signal benches at the crossings other than the two kept as corners, and `make mc` with 300 samples.
 - The hand analysis of `doc/lna_analysis.md` is at the plan's budget point, not at these sizes, so the comparison of hand and simulation on this design stays open on its pending row.
