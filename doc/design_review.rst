@@ -195,3 +195,23 @@ A review of the landed mirror, inverter, resistor and MiM cells read and rebuilt
      - blocks the LNA's M1 bias
      - ``InverterPair`` takes joined (IN) or split (INN and INP) gates with one drain net. ``inverter_m1`` is redrawn at the budget table's M1 (41 × 4 µm NMOS, 19 × 4 µm PMOS, L = 0.15 µm) with split gates, and ``inverter`` stays joined for the crystal-oscillator core.
      - ``tests/test_matched_layout.py::test_split_gates_reach_their_own_half`` (INN and INP traced through met1, li and poly to their own gates, one OUT), ``tests/test_inverter_sim.py`` (the pair's current against the kit fingers alone in a second run), and ``studies/sweep`` cells ``sweep_inverter_split_min`` and ``sweep_inverter_split_wide_p``.
+
+Third review
+------------
+
+A third design review read the plan's section on the LNA layout. Its rows that the project has acted on so far follow, numbered on from this table, with the third round's own number in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31 (27)
+     - The ring check read labels at every depth. A library ``mos_n`` inside a ptap ring on VSS, with its body rail joined to the ring, failed as "ptap ring on VSS is shorted to B", so the LNA's core and n-well rings would fail although correct, and a ring tied only by a child's label passed. The check's joins through vias had no test, so a mutant that dropped them passed, poly across a tap was not a gap to it, and the n-well edges of ``ring_dnw`` and the resistor taps' psdm were held only by the committed views.
+     - breaks a check
+     - Only labels placed in the checked cell name a net, as a tie or a short. Tap under poly counts as missing.
+     - ``tests/test_rings_hierarchy.py`` (a child's B label on the ring's net passes, a top label of another net on the ring fails, a ring labelled only in a child fails, ``ring_dnw`` beside ``mirror_p`` with no metal to its taps fails), ``tests/test_rings.py`` (rings tied only through via and via2 pass and fail with the via removed, which also catches the mutant; poly across the tap of ``ring_ptap``, ``ring_ntap`` and both taps of ``ring_dnw`` fails), and ``tests/test_ring_rules.py`` (every rule-set geometry of the ring and resistor generators measured on fresh layouts, each rule moved by one grid step fails). ``make check-rings`` passes every library cell as before.

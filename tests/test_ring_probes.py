@@ -258,6 +258,8 @@ def test_ring_in_a_mirrored_child_cell(tmp_path):
     top = canvas.layout.create_cell("top")
     trans = kdb.Trans(kdb.Trans.M45, 1000, 3000)
     top.insert(kdb.CellInstArray(canvas.cell.cell_index(), trans))
+    pin = pin_box((PROBE_PTAP.taps()[0].inner, PROBE_PTAP.taps()[0].outer()), 290).transformed(trans)
+    top.shapes(canvas.layer("met1_label")).insert(kdb.Text("VSS", kdb.Trans(pin.center().to_v())))
     inner = kdb.Box(2000, 2000, 8210, 8210).transformed(trans)
     ring = Ring("ptap", tuple(value / 1000 for value in (inner.left, inner.bottom, inner.right, inner.top)),
                 0.29, 0.5, "VSS")

@@ -201,3 +201,83 @@ def test_largest_gap_across_the_start():
 def test_largest_gap_without_contacts():
     assert largest_gap([], 1200) == (1200, 0)
 
+
+# ties through vias
+
+PROBE = Ring("ptap", (2.0, 2.0, 8.21, 8.21), 0.29, 0.5, "VSS")
+
+
+def tied_through(tmp_path, upper, leave_out=()):
+    """The probe ring with a met1 stub out of its lower side, up to `upper` through vias
+    away from the ring, and the VSS label on `upper` only.
+
+    The via sits on the stub clear of every mcon, and via2 clear of all met1, so a wrong join
+    of the cut layers (mcon to via, or met1 to via2) cannot reach the label.
+    """
+    canvas = Canvas("vias")
+    draw_ring(canvas, PROBE)
+    canvas.box("met1", 4000, 600, 4400, 1800)
+    canvas.box("met2", 4000, -1500, 4400, 1000)
+    if "via" not in leave_out:
+        canvas.box("via", 4125, 700, 4275, 850)
+    if upper == "met3":
+        canvas.box("met3", 3900, -1500, 4500, -700)
+        if "via2" not in leave_out:
+            canvas.box("via2", 4100, -1200, 4300, -1000)
+    canvas.cell.shapes(canvas.layer(f"{upper}_label")).insert(kdb.Text("VSS", kdb.Trans(4200, -1300)))
+    path = tmp_path / "vias.gds"
+    canvas.write(path)
+    return path
+
+
+@pytest.mark.parametrize("upper", ["met2", "met3"])
+def test_tied_only_through_vias(tmp_path, upper):
+    assert check(tied_through(tmp_path, upper), [PROBE]) == []
+
+
+@pytest.mark.parametrize("upper, leave_out", [("met2", "via"), ("met3", "via"), ("met3", "via2")])
+def test_tie_without_its_via(tmp_path, upper, leave_out):
+    assert check(tied_through(tmp_path, upper, (leave_out,)), [PROBE]) == [
+        "vias: ptap ring on VSS is not tied to a VSS label; its net carries no label"]
+
+
+# poly over the tap, which blocks the implant
+
+def with_poly(source, tmp_path, boxes):
+    layout = kdb.Layout()
+    layout.read(str(source))
+    shapes = layout.top_cell().shapes(layout.layer(66, 20))
+    for box in boxes:
+        shapes.insert(box)
+    path = tmp_path / source.name
+    layout.write(str(path))
+    return path
+
+
+POLY_CASES = [("ring_ptap", 0), ("ring_ntap", 0), ("ring_dnw", 0), ("ring_dnw", 1)]
+
+
+@pytest.mark.parametrize("name, index", POLY_CASES)
+def test_poly_across_the_tap(built, tmp_path, name, index):
+    tap = cells.CELLS[name].rings()[0].taps()[index]
+    middle = (tap.inner[1] + tap.inner[3]) // 2
+    path = with_poly(built / f"{name}.gds", tmp_path,
+                     [kdb.Box(tap.inner[2] - 300, middle, tap.outer()[2] + 300, middle + 150)])
+    assert check(path, cells.CELLS[name].rings()) == [
+        f"{name}: {tap.tap} ring on {tap.net} has poly over its tap, which blocks the implant there, "
+        f"0.290 x 0.150 um at ({tap.inner[2] / 1000:.3f}, {middle / 1000:.3f})-"
+        f"({tap.outer()[2] / 1000:.3f}, {(middle + 150) / 1000:.3f})"]
+
+
+@pytest.mark.parametrize("name, index", POLY_CASES)
+def test_poly_a_grid_step_off_the_tap_or_onto_it(built, tmp_path, name, index):
+    tap = cells.CELLS[name].rings()[0].taps()[index]
+    middle = (tap.inner[1] + tap.inner[3]) // 2
+    clear = [kdb.Box(tap.inner[2] - 300, middle, tap.inner[2] - 5, middle + 150),
+             kdb.Box(tap.outer()[2] + 5, middle, tap.outer()[2] + 300, middle + 150)]
+    assert check(with_poly(built / f"{name}.gds", tmp_path, clear), cells.CELLS[name].rings()) == []
+    onto = [kdb.Box(tap.inner[2] - 300, middle, tap.inner[2] + 5, middle + 150)]
+    problems = check(with_poly(built / f"{name}.gds", tmp_path, onto), cells.CELLS[name].rings())
+    assert problems == [f"{name}: {tap.tap} ring on {tap.net} has poly over its tap, which blocks the implant "
+                        f"there, 0.005 x 0.150 um at ({tap.inner[2] / 1000:.3f}, {middle / 1000:.3f})-"
+                        f"({(tap.inner[2] + 5) / 1000:.3f}, {(middle + 150) / 1000:.3f})"]

@@ -1,6 +1,9 @@
 """Guard-ring check on a built GDS: each ring closed, contacted at its pitch and tied to its net,
 and the instance groups that must sit inside a ring.
 
+Only labels in the checked cell itself name a net, as a tie or as a short, so a placed part's
+own pin labels name nothing. Tap under poly counts as missing, because poly blocks the implant.
+
 python -m islib.checks.rings FOLDER checks every library cell that has rings, from FOLDER/CELL.gds.
 """
 
@@ -67,14 +70,32 @@ def read(path):
     return layout, tops[0]
 
 
-class Shapes:
-    """The flattened layers of one top cell, with the nets from the tap up to met4."""
+def own_labels(layout, cell):
+    """(text, metal, point) of every label placed in `cell` itself, none from its children."""
+    labels = []
+    for metal, text_layers in LABELS.items():
+        for layer, datatype in text_layers:
+            index = layout.find_layer(layer, datatype)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each(kdb.Shapes.STexts):
+                labels.append((shape.text.string, metal, shape.text.trans.disp))
+    return labels
 
-    def __init__(self, layout, top):
+
+class Shapes:
+    """The flattened layers of one top cell, with the nets from the tap up to met4.
+
+    `labels` are those that name nets, as own_labels gives them; by default the top cell's
+    own, which must be read before the top cell is flattened.
+    """
+
+    def __init__(self, layout, top, labels=None):
         self.layout = layout
         self.top = top
+        self.labels = own_labels(layout, top) if labels is None else list(labels)
         self.region = {}
-        for name in STACK + ("tap", "licon", "psdm", "nsdm", "nwell", "dnwell"):
+        for name in STACK + ("tap", "poly", "licon", "psdm", "nsdm", "nwell", "dnwell"):
             index = layout.find_layer(*LAYERS[name])
             self.region[name] = kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
             self.region[name].merge()
@@ -86,19 +107,6 @@ class Shapes:
         for lower, cut, upper in zip(STACK[::2], STACK[1::2], STACK[2::2]):
             self.nets.connect(layers[lower], layers[cut])
             self.nets.connect(layers[cut], layers[upper])
-        self.labels = []
-        for metal, text_layers in LABELS.items():
-            for layer, datatype in text_layers:
-                index = layout.find_layer(layer, datatype)
-                if index is None:
-                    continue
-                iterator = top.begin_shapes_rec(index)
-                while not iterator.at_end():
-                    shape = iterator.shape()
-                    if shape.is_text():
-                        text = shape.text.transformed(iterator.trans())
-                        self.labels.append((text.string, metal, text.trans.disp))
-                    iterator.next()
         self.layers = layers
         self.nets.extract_netlist()
 
@@ -166,14 +174,19 @@ def check_tap_ring(shapes, ring, pitch, name):
     area = band(ring.inner, ring.outer())
     label = f"{name}: {ring.tap} ring on {ring.net}"
 
-    # one closed tap shape with a hole
+    # one closed tap shape with a hole, and no poly over it
     missing = area - shapes.region["tap"]
     for polygon in missing.each():
         box = polygon.bbox()
         problems.append(f"{label} has a gap in its tap, {_um(box.width())} x {_um(box.height())} um "
                         f"at {_where(box)}")
+    covered = area & shapes.region["tap"] & shapes.region["poly"]
+    for polygon in covered.each():
+        box = polygon.bbox()
+        problems.append(f"{label} has poly over its tap, which blocks the implant there, "
+                        f"{_um(box.width())} x {_um(box.height())} um at {_where(box)}")
     touching = shapes.region["tap"].interacting(area)
-    if not missing.is_empty():
+    if problems:
         return problems
     if touching.count() != 1 or next(touching.each()).holes() == 0:
         problems.append(f"{label}: its tap is not one shape with a hole")
@@ -298,8 +311,9 @@ def check(path, rings, groups=None, name=None):
     if not rings and not groups:
         return [f"{name}: no ring or group is stated, so there is nothing to check"]
     boxes = group_boxes(layout, top)
+    labels = own_labels(layout, top)
     top.flatten(True)
-    shapes = Shapes(layout, top)
+    shapes = Shapes(layout, top, labels)
     problems = []
     holes = []
     for ring in rings:

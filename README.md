@@ -143,7 +143,7 @@ The figures come from that test's deck run on commit 430b4e9. `pnp_1x8` misses t
 
 ## Guard-ring check
 
-`make check-rings`, which `make check` runs after pytest, reads the built GDS of every cell that states rings and checks each ring with klayout.db (`islib/checks/rings.py`). The tap must cover the whole stated band as one shape with a hole, under its own implant and never the other, an ntap in n-well and a ptap clear of it. Licons on the tap under li and mcons under li and met1 must leave no gap along the centre line wider than the stated pitch. The tap is not counted as a conductor, so every contact must land on one piece of metal, and that metal must carry a label (or pin text) of the ring's own net and of no other. A `dnw` ring also needs the deep n-well under the box inside its ntap ring and a closed n-well ring over the deep well's edge, reaching 0.40 µm beyond it and leaving its hole 1.03 µm inside it. The check's own table names the instance groups that must sit inside the hole of a ring that passes, clear of its tap: the LNA's core (M1, M2, M3 and R_F) and its bias mirror (MB), found at any depth by the names of the instances' cells. Until the LNA exists the groups are checked only on the test layouts of `tests/test_rings.py` (`tests/cases/ring_layouts.py`), and `signoff/pending` keeps that open. A file that does not start with a GDS header or is not at a 1 nm database unit, a missing file, a group member that is not in the layout or has no shapes, and a cell with nothing stated all fail. `tests/test_ring_probes.py` holds 37 probe layouts, broken rings that must fail and good ones that must pass, among them a metal island tied only through the tap, a VDD route across a VSS ring, a ptap in n-well and a member nested one cell down.
+`make check-rings`, which `make check` runs after pytest, reads the built GDS of every cell that states rings and checks each ring with klayout.db (`islib/checks/rings.py`). The tap must cover the whole stated band as one shape with a hole, under its own implant and never the other, an ntap in n-well and a ptap clear of it. Tap under poly counts as missing, because poly blocks the implant there. Licons on the tap under li and mcons under li and met1 must leave no gap along the centre line wider than the stated pitch. The tap is not counted as a conductor, so every contact must land on one piece of metal, and that metal must carry a label (or pin text) of the ring's own net and of no other. Only labels placed in the checked cell itself count, so a placed part's own pin labels neither tie a ring nor short it, and a ring whose net is labelled only inside a child cell is not tied. Metal joins from li up to met4 through every cut between, and `tests/test_rings.py` holds rings tied only through via and via2. `tests/test_ring_rules.py` measures every geometry that a rule sets in the ring and resistor generators on freshly drawn layouts against the rule value of `islib/tech.py`, and moves each rule by one grid step to show that the hold fails. A `dnw` ring also needs the deep n-well under the box inside its ntap ring and a closed n-well ring over the deep well's edge, reaching 0.40 µm beyond it and leaving its hole 1.03 µm inside it. The check's own table names the instance groups that must sit inside the hole of a ring that passes, clear of its tap: the LNA's core (M1, M2, M3 and R_F) and its bias mirror (MB), found at any depth by the names of the instances' cells. Until the LNA exists the groups are checked only on the test layouts of `tests/test_rings.py` (`tests/cases/ring_layouts.py`), and `signoff/pending` keeps that open. A file that does not start with a GDS header or is not at a 1 nm database unit, a missing file, a group member that is not in the layout or has no shapes, and a cell with nothing stated all fail. `tests/test_ring_probes.py` holds 37 probe layouts, broken rings that must fail and good ones that must pass, among them a metal island tied only through the tap, a VDD route across a VSS ring, a ptap in n-well and a member nested one cell down.
 
 ## Planted faults
 
