@@ -38,6 +38,12 @@ CUT = {"via": ("via.1a", "via.2", ("via.5a", "m2.5")),
 KEEP_OUT = {"met3": (("capm", "capm.11"),)}
 CUT_KEEP_OUT = {"via2": (("capm", "capm.8"),), "via3": (("capm", "capm.5"),)}
 
+# Every MiM plate, its met3 with the capm on it, keeps the wires of other nets this far away
+# on all four layers, so that none runs under a plate. It is the spacing a wide met3 plate
+# asks of other met3. Magic counts 82 aF/um from a 0.14 um met2 wire under a plate, 32 aF/um
+# at 0.4 um beside it and 15 aF/um at 1 um, and on met1 38, 22 and 16 aF/um.
+PLATE_MARGIN = "m3.3d"
+
 # The wide-metal spacing applies to metal over 3 um wide.
 WIDE = 3000
 
@@ -161,6 +167,7 @@ class Shape:
     net: str          # "" where the shape belongs to no net being routed
     wide: bool
     space: int = 0    # a keep-out distance of its own, which binds other nets only, or 0
+    exempt: tuple = ()  # further nets that a keep-out lets through
 
 
 @dataclass
@@ -212,6 +219,19 @@ def _space(layer, shape, half):
     return rule(WIDE_SPACE[layer] if wide else SPACE[layer])
 
 
+def _wide_parts(shapes, net, layer):
+    """Boxes of the parts over 3 um wide of other nets' merged metal on one layer.
+
+    They are found by the KLayout deck's opening, 1 nm smaller as in `obstacles`. A route
+    can make a narrow strap of its net wide where it merges into it, which no single box shows.
+    """
+    metal = kdb.Region([shape.box for shape in shapes
+                        if shape.layer == layer and shape.net != net and not shape.space]).merged()
+    reach = WIDE // 2 - 1
+    wide = metal.sized(-reach).sized(reach) & metal
+    return [part.bbox() for polygon in wide.each() for part in polygon.decompose_trapezoids()]
+
+
 @dataclass
 class Maps:
     """Where a square of half-side `half` may sit on one layer, for one net.
@@ -247,7 +267,7 @@ def maps(grid, shapes, net, layer, half):
     for shape in shapes:
         if shape.layer != layer:
             continue
-        if shape.space and shape.net == net:
+        if shape.space and (shape.net == net or net in shape.exempt):
             continue
         space = _space(layer, shape, half)
         box = shape.box
@@ -266,6 +286,11 @@ def maps(grid, shapes, net, layer, half):
         for edge in (left, right):
             for edge_y in (bottom, top):
                 _fill(found.corner, grid, edge - space, edge + space, edge_y - space, edge_y + space)
+    # Where an edge runs on past a wide part, Magic holds the wide spacing for a spacing
+    # beyond each end of the part too, so the whole grown box is barred.
+    wide = rule(WIDE_SPACE[layer])
+    for box in _wide_parts(shapes, net, layer):
+        _grown(found.blocked, grid, box, half + wide)
     return found
 
 
@@ -317,6 +342,7 @@ class Route:
     wires: list = field(default_factory=list)   # (layer, box)
     vias: list = field(default_factory=list)    # (via, centre x, centre y)
     cuts: list = field(default_factory=list)    # (via, box)
+    points: int = 0                             # points that its searches expanded
 
     def shapes(self):
         found = list(self.wires)
@@ -333,6 +359,7 @@ class Search:
 
     def __init__(self, grid, shapes, cuts, net, net_sizes, max_points):
         self.grid, self.net, self.sizes, self.max_points = grid, net, net_sizes, max_points
+        self.points = 0
         self.barred = [set() for _ in VIAS]
         self.refresh(shapes, cuts)
 
@@ -575,13 +602,13 @@ class Search:
             if key not in cost:
                 cost[key] = 0
                 parent[key] = None
-                heapq.heappush(heap, (estimate(*point), order, key))
+                heapq.heappush(heap, (estimate(*point), estimate(*point), order, key))
                 order += 1
         done = set()
         # a point reached with no via behind it needs no other state there
         settled = set()
         while heap:
-            _, _, key = heapq.heappop(heap)
+            _, _, _, key = heapq.heappop(heap)
             if key in done:
                 continue
             done.add(key)
@@ -593,6 +620,7 @@ class Search:
                 settled.add(point)
             i, j = divmod(index, grid.ny)
             if (k, i, j) in goal:
+                self.points += len(done)
                 path = []
                 while key is not None:
                     k, index, _, _ = decode(key)
@@ -649,8 +677,12 @@ class Search:
                     cost[next_key] = total
                     parent[next_key] = key
                     next_i, next_j = divmod(next_index, grid.ny)
-                    heapq.heappush(heap, (total + estimate(next_k, next_i, next_j), order, next_key))
+                    # Among equal totals the point nearest the goal goes first, so the search
+                    # runs toward the goal instead of filling the box between the terminals.
+                    remaining = estimate(next_k, next_i, next_j)
+                    heapq.heappush(heap, (total + remaining, remaining, order, next_key))
                     order += 1
+        self.points += len(done)
         return None
 
 
@@ -741,11 +773,40 @@ def obstacles(canvas: Canvas, nets):
                 under = [net for name, piece, net in pieces if name == layer and net
                          and not (kdb.Region(piece) & kdb.Region(polygon)).is_empty()]
                 shapes.append(Shape(layer, polygon.bbox(), next(iter(under), ""), True, rule(distance)))
+    shapes += _plates(canvas, pieces)
     cuts = _spaced((via, polygon.bbox()) for via in VIAS for polygon in canvas.region(via).each())
     for via, keep_out in CUT_KEEP_OUT.items():
         for other, distance in keep_out:
             cuts += [(via, polygon.bbox(), rule(distance)) for polygon in canvas.region(other).merged().each()]
     return shapes, cuts
+
+
+def _plates(canvas, pieces):
+    """Keep-outs over every MiM plate on met1 to met4, which bind every net but the plate's own.
+
+    The plate is the met3 piece under a capm, with that capm. Its own nets are the net of that
+    met3 and the net of any met4 over the capm, its top plate.
+    """
+    capm = canvas.region("capm").merged()
+    if capm.is_empty():
+        return []
+    plates = []
+    for layer, polygon, net in pieces:
+        if layer == "met3":
+            inside = capm.overlapping(kdb.Region(polygon))
+            if not inside.is_empty():
+                plates.append((kdb.Region(polygon) + inside, inside, net))
+    # a capm with no met3 under it still keeps other nets away
+    plates += [(kdb.Region(polygon), kdb.Region(polygon), "") for polygon in
+               capm.not_overlapping(canvas.region("met3")).each()]
+    tops = [(kdb.Region(polygon), net) for layer, polygon, net in pieces if layer == "met4" and net]
+    found = []
+    for outline, inside, bottom in plates:
+        top = tuple(sorted({net for metal, net in tops if net != bottom and not inside.overlapping(metal).is_empty()}))
+        for polygon in outline.merged().each():
+            for part in polygon.decompose_trapezoids():
+                found += [Shape(layer, part.bbox(), bottom, True, rule(PLATE_MARGIN), top) for layer in LAYERS]
+    return found
 
 
 def _spaced(cuts):
@@ -809,6 +870,7 @@ def plan(canvas: Canvas, nets, margin=5.0, pitch=0.1, limits=None, max_points=MA
             tree |= set(path)
             _geometry(grid, route, path)
             search.refresh(shapes + _own(route), cuts + _spaced(route.cuts))
+        route.points = search.points
         shapes = shapes + _own(route)
         cuts = cuts + _spaced(route.cuts)
         routes.append(route)

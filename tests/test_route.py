@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from islib import cells, route, spice
+from islib import cells, mim, route, spice
 from islib.assembly import Assembly, Link, Part
 from islib.mirror import Mirror
 from islib.route import Net, RoutingError, Terminal
@@ -262,6 +262,67 @@ def test_route_jogs_through_a_gap():
     layout, net = jog(1.2)
     route.route(layout, [net], margin=0.5)
     check_nets(layout, [net])
+
+
+# MiM plates
+
+# other nets keep 0.4 um off a MiM plate on every layer (m3.3d)
+PLATE_MARGIN = 400
+
+# 5 x 5 um of capm on a 6 x 6 um met3 plate, with TOP on its met4 and BOT on its met3
+CAPACITOR = mim.draw(mim.MimArray(w=5, l=5, units=(1,), ring=False), "mim_case")
+
+
+def with_capacitor(corner, *shapes):
+    """A canvas holding the shapes and the capacitor with its plate's lower left corner at `corner` (um),
+    with the plate's box and the capacitor's pins as terminal boxes in um."""
+    layout = canvas(*shapes)
+    move = kdb.Trans(*(round(value * 1000) for value in corner))
+    layout.place(CAPACITOR, move)
+    plate = CAPACITOR.region("met3").bbox().transformed(move)
+    pins = {}
+    for name, ((metal, box),) in CAPACITOR.pins.items():
+        box = box.transformed(move)
+        pins[name] = (metal, tuple(value / 1000 for value in (box.left, box.bottom, box.right, box.top)))
+    return layout, plate, pins
+
+
+@pytest.mark.parametrize("layer", ["met1", "met2"])
+def test_other_net_goes_round_a_mim_plate(layer):
+    # the pads face each other across the plate along the layer's direction
+    far, corner = ((16, 0, 17, 1), (5, -2.5)) if layer == "met1" else ((0, 16, 1, 17), (-2.5, 5))
+    terminals = (Terminal(layer, LEFT), Terminal(layer, far))
+    layout, plate, _ = with_capacitor(corner, *[(terminal.layer, terminal.box) for terminal in terminals])
+    assert (um(LEFT) + um(far)).overlaps(plate)
+    net = Net("A", terminals, 0.1)
+    routes = route.route(layout, [net])
+    check_nets(layout, [net])
+    for name in METALS:
+        assert not near(drawn(routes, name), kdb.Region(plate), PLATE_MARGIN), name
+
+
+def without_top_plate_cuts(layout):
+    """Erase the via3 on the capm, which joins the top plate to the capm and not to the met3 below."""
+    cuts = layout.cell.shapes(layout.layer("via3"))
+    capm = layout.region("capm")
+    for shape in [shape for shape in cuts.each() if not capm.interacting(kdb.Region(shape.box)).is_empty()]:
+        cuts.erase(shape)
+
+
+@pytest.mark.parametrize("start", ["beside", "under"])
+def test_plate_nets_land_on_their_own_plate(start):
+    # met1 pads left of the plate, or under it, where only the plate's own nets may run
+    pads = {"beside": {"TOP": (0, 2, 1, 3), "BOT": (0, -2, 1, -1)},
+            "under": {"TOP": (6.5, 1, 7.5, 2), "BOT": (8.5, -1, 9.5, 0)}}[start]
+    layout, plate, pins = with_capacitor((5, -2.5), *[("met1", box) for box in pads.values()])
+    assert all(um(box).inside(plate) is (start == "under") for box in pads.values())
+    nets = [Net(name, (Terminal("met1", pads[name]), Terminal(*pins[name])), 0.1) for name in ("TOP", "BOT")]
+    routes = route.route(layout, nets)
+    without_top_plate_cuts(layout)
+    check_nets(layout, nets)
+    for found in routes:
+        metal, box = pins[found.net.name]
+        assert drawn([found], metal).interacting(kdb.Region(um(box))).count() > 0
 
 
 # Unroutable nets

@@ -301,6 +301,110 @@ def test_route_never_closes_a_slot_into_a_small_hole():
     assert all(area >= 140_000 for area in holes), holes
 
 
+# Another net's metal made wide by merging
+
+# Net S runs a met2 wire straight up from its pad onto its own 0.26 um strap and stops at
+# the first landing, 0.1 um short of the strap's top edge. A wire over 3 um wide makes the
+# strap wide above it, up to that edge. Net F then comes along a met1 channel at y 11.2 um
+# and lands a via on its pin above the strap, whose met2 pad would sit 0.255 um from the
+# strap's top, as FBN's pad sat from res_ratio's VSS strap.
+STRAP = (0, 10.045, 12, 10.305)
+CHANNEL = 11.2
+
+
+def merged_strap(current, above=0.54):
+    pin = round(STRAP[3] + above, 3)
+    s = Net("S", (Terminal("met2", (4, 0, 7.2, 4)), Terminal("met2", STRAP)), current)
+    f = Net("F", (Terminal("met1", (-8, CHANNEL - 0.555, -6.5, CHANNEL + 0.555)),
+                  Terminal("met2", (5.5, pin, 6.55, round(pin + 0.26, 3)))), 1.0)
+    low, high = round(CHANNEL - 0.695, 3), round(CHANNEL + 0.695, 3)
+    walls = [("met1", (-5, low - 1, 3, low)), ("met1", (-5, high, 3, high + 1))]
+    return canvas(*[(terminal.layer, terminal.box) for net in (s, f) for terminal in net.terminals], *walls), [s, f]
+
+
+def least_gap(first, second, limit=1000):
+    """Least distance in nm between two regions, or `limit` where none is nearer."""
+    pairs = first.separation_check(second, limit)
+    return min((pair.distance() for pair in pairs.each()), default=limit)
+
+
+def routed_gap(current):
+    """Route S at `current` mA and then F, and return the canvas and the least met2 gap between them."""
+    layout, nets = merged_strap(current)
+    routes = route.route(layout, nets, margin=2.0)
+    check_nets(layout, nets)
+    s = kdb.Region(kdb.Box(*(round(value * 1000) for value in STRAP))) + drawn_met2(routes[0])
+    return layout, least_gap(s.merged(), drawn_met2(routes[1]))
+
+
+def drawn_met2(found):
+    return kdb.Region([box for layer, box in found.shapes() if layer == "met2"])
+
+
+def test_via_pad_keeps_the_wide_spacing_from_a_strap_made_wide_by_a_route():
+    # 3.8 mA: a 4.21 um wire, as VSS's
+    layout, found = routed_gap(3.8)
+    assert route.sizes(3.8).wire["met2"] == 4210
+    assert found >= 280
+    assert route.spacing_faults(layout.region("met2").merged(), 140, 280, 140_000) == 0
+    assert spacing_errors(layout) == []
+
+
+@pytest.mark.parametrize("current, width, gap", [
+    # 2.99 um: no part of S is over 3 um wide, so F's pad may sit at 0.255 um
+    (2.692, 2990, 255),
+    # 3.01 um: the strap above the wire is wide metal
+    (2.71, 3010, None),
+], ids=["inside_2p99", "past_3p01"])
+def test_merged_width_just_inside_and_past_the_threshold(current, width, gap):
+    assert route.sizes(current).wire["met2"] == width
+    layout, found = routed_gap(current)
+    if gap is None:
+        assert found >= 280
+    else:
+        assert found == gap
+    assert route.spacing_faults(layout.region("met2").merged(), 140, 280, 140_000) == 0
+    assert spacing_errors(layout) == []
+
+
+# A 0.3 um strap of net S with a wire of S under it, its top 0.1 um below the strap's,
+# and a square of net F's least wire above the strap, over the middle of the wire unless
+# `x` is given (nm).
+def square_blocked(layer, width, gap, x=None):
+    grid = route.Grid(0, 0, 5, 1700, 1400)
+    strap = kdb.Box(0, 4000, 8000, 4300)
+    wire = kdb.Box(2000, 0, 2000 + width, 4200)
+    shapes = [route.Shape(layer, strap, "S", False), route.Shape(layer, wire, "S", width >= route.WIDE)]
+    half = route.rule(route.WIDTH[layer]) // 2
+    found = route.maps(grid, shapes, "F", layer, half)
+    x, y = 2000 + width // 2 if x is None else x, 4300 + gap + half
+    return bool(found.blocked[x // 5 * grid.ny + y // 5])
+
+
+@pytest.mark.parametrize("layer", METALS)
+@pytest.mark.parametrize("width", [2990, 3010], ids=["inside_2p99", "past_3p01"])
+def test_wide_part_of_merged_metal_on_every_layer(layer, width):
+    space, wide = SPACE[layer], WIDE_SPACE[layer]
+    assert square_blocked(layer, width, space - 5)
+    assert square_blocked(layer, width, wide - 5) is (width > 3000)
+    assert not square_blocked(layer, width, wide)
+    # along the strap, well past the wire, the plain spacing holds
+    assert not square_blocked(layer, width, space, x=7500)
+
+
+@pytest.mark.xfail(strict=True, reason="a run is checked against its own net's merged metal only, so a wire "
+                                       "that makes its own strap wide keeps only the plain spacing from "
+                                       "metal of another net that is already beside the strap")
+def test_route_made_wide_by_merging_keeps_clear_of_metal_already_there():
+    # F's pin sits 0.2 um above S's strap, over the wire that S will land on it
+    layout, (s, _) = merged_strap(3.8, above=0.2)
+    try:
+        route.route(layout, [s], margin=2.0)
+    except RoutingError:
+        return
+    assert route.spacing_faults(layout.region("met2").merged(), 140, 280, 140_000) == 0
+
+
 # The merged-metal check itself, just past each limit (nm)
 
 def boxes(*found):

@@ -1,6 +1,6 @@
 """Adversarial router probe: small layouts and nets routed with islib.route, written as GDS and netlists.
 
-Usage: build/venv/bin/python studies/route_probe/probe.py OUTDIR (make route-probe)
+Usage: build/venv/bin/python studies/route_probe/probe.py OUTDIR [CASE ...] (make route-probe runs every case)
 Writes OUTDIR/gds/NAME.gds, OUTDIR/spice/NAME.spice, OUTDIR/probe_drc.toml (bare canvases, DRC only),
 OUTDIR/probe_lvs.toml (assemblies, DRC and LVS) and OUTDIR/results.json.
 """
@@ -548,6 +548,15 @@ def x_pins_sealed():
     return drawn(a, extra=walls), [a]
 
 
+# Long nets
+
+@canvas_case()
+def l_diagonal_250():
+    # two pads 250 um apart in x and in y, so the search crosses a square of 250 um
+    a = net("A", 1.0, ("met1", (0, 0, 2, 2)), ("met1", (250, 250, 252, 252)))
+    return drawn(a), [a]
+
+
 # Assemblies of library cells
 
 MIRROR, MIRROR_P, RATIO, BIAS, MIM = (CELLS[name] for name in ("mirror_n", "mirror_p", "res_ratio", "res_bias",
@@ -650,10 +659,33 @@ def a_over_mirror_3ma():
                                ("VSS", "M1", "VSS")))
 
 
+@assembly_case("a_block_scale")
+def a_block_scale():
+    # The LNA's span, with its 230 um capacitor and three met4 pads of 10 um (lower left
+    # corners given). The parts' own straps cannot carry these currents, so this tests the
+    # router alone.
+    cell = Assembly(parts=(Part("C", "mim_dcblock", CELLS["mim_dcblock"], (0, 0)),
+                           Part("X", "inverter_m1", CELLS["inverter_m1"], (240, 63)),
+                           Part("R", "res_ratio", RATIO, (241.5, 82)), Part("MN", "mirror_n", MIRROR, (241.5, 50))),
+                    links=(Link("VSS", (("X", "VSS"), ("MN", "VSS"), ("R", "VSS")), 3.8),
+                           Link("OUTF", (("X", "OUT"), ("R", "B3")), 3.8),
+                           Link("FBN", (("R", "A3"), ("X", "INN")), 1.0),
+                           Link("CIN", (("X", "INP"), ("C", "TOP")), 0.1)),
+                    port_pins=(("VDD", "X", "VDD"), ("RFIN", "C", "BOT"), ("BIAS", "MN", "OUT"), ("VSS", "MN", "VSS"),
+                               ("IN", "MN", "IN"), ("A1", "R", "A1"), ("B1", "R", "B1"), ("A2", "R", "A2"),
+                               ("B2", "R", "B2")))
+    pads = (("VDD", (268, 78, 278, 88), 3.8), ("RFIN", (-20, 64, -10, 74), 1.0), ("BIAS", (268, 40, 278, 50), 1.0))
+    return cell, pads
+
+
 # Running
 
 def describe(error):
     return str(error).splitlines()[0]
+
+
+def points(routes):
+    return {item.net.name: getattr(item, "points", None) for item in routes}
 
 
 def run_canvas(name, builder, folder):
@@ -667,7 +699,7 @@ def run_canvas(name, builder, folder):
     found.cell.name = name
     found.write(folder / "gds" / f"{name}.gds")
     (folder / "spice" / f"{name}.spice").write_text(f"* written by studies/route_probe/probe.py, an empty placeholder, because the probe runs DRC alone on a bare canvas\n.subckt {name}\n.ends\n")
-    result = {"status": "routed", "seconds": seconds,
+    result = {"status": "routed", "seconds": seconds, "points": points(routes),
               "vias": {item.net.name: sorted({via for via, _, _ in item.vias}) for item in routes},
               "spacing": [(layer, str(box)) for layer, box in spacing_errors(found)]}
     result["connected"] = connected(found, nets)
@@ -697,17 +729,61 @@ def connected(found, nets):
     return {"split": split, "shorted": len(set(roots)) < len(roots), "loose_cuts": len(metal.loose)}
 
 
+def draw_with_pads(name, cell, pads):
+    """An assembly drawn as islib.assembly.draw draws it, with met4 pads in the top cell.
+
+    A pad is (net, box in um, current). It joins the link of that name, or else the part pin
+    that the port of that name is on, at the pad's current, and the port goes on the pad.
+    """
+    canvas = Canvas(name)
+    pins = {}
+    for part in cell.parts:
+        child = draw_cell(part.cell_name, part.cell)
+        pins[part.name] = canvas.instance(child, kdb.Trans(nm(part.at[0]), nm(part.at[1])))
+
+    def terminal(part_name, pin):
+        metal, box = pins[part_name][pin][0]
+        return Terminal(metal, tuple(value / 1000 for value in (box.left, box.bottom, box.right, box.top)))
+
+    nets = {link.name: (link.current, [terminal(*pin) for pin in link.pins]) for link in cell.links}
+    for pad_net, box, current in pads:
+        canvas.box("met4", *(nm(value) for value in box))
+        if pad_net not in nets:
+            pin = next((part_name, pin) for port, part_name, pin in cell.port_pins if port == pad_net)
+            nets[pad_net] = (current, [terminal(*pin)])
+        nets[pad_net][1].append(Terminal("met4", box))
+    routes = route.route(canvas, [Net(net_name, tuple(terminals), current)
+                                  for net_name, (current, terminals) in nets.items()])
+    padded = {pad_net: box for pad_net, box, _ in pads}
+    for port, part_name, pin in cell.port_pins:
+        if port in canvas.pins:
+            continue
+        if port in padded:
+            canvas.port(port, "met4", kdb.Box(*(nm(value) for value in padded[port])))
+        else:
+            metal, box = pins[part_name][pin][0]
+            canvas.port(port, metal, box)
+    canvas.move_to_origin()
+    return canvas, routes
+
+
 def run_assembly(name, builder, folder):
-    cell = builder()
+    cell, pads = builder(), ()
+    if isinstance(cell, tuple):
+        cell, pads = cell
     start = time.perf_counter()
     try:
-        found = draw_cell(name, cell)
+        if pads:
+            found, routes = draw_with_pads(name, cell, pads)
+        else:
+            found, routes = draw_cell(name, cell), ()
     except RoutingError as error:
         return {"status": "refused", "seconds": round(time.perf_counter() - start, 2), "message": describe(error)}
     seconds = round(time.perf_counter() - start, 2)
     found.write(folder / "gds" / f"{name}.gds")
     (folder / "spice" / f"{name}.spice").write_text(netlist(name, cell))
-    return {"status": "routed", "seconds": seconds, "spacing": [(layer, str(box)) for layer, box in spacing_errors(found)]}
+    return {"status": "routed", "seconds": seconds, "points": points(routes),
+            "spacing": [(layer, str(box)) for layer, box in spacing_errors(found)]}
 
 
 def config(names, folder):
@@ -716,15 +792,23 @@ def config(names, folder):
             f'layout = "{folder}/gds/{{cell}}.gds"\nschematic = "{folder}/spice/{{cell}}.spice"\n')
 
 
-def main(out):
+def main(out, names=()):
+    unknown = sorted(set(names) - set(CANVAS) - set(ASSEMBLY))
+    if unknown:
+        print(f"no case {', '.join(unknown)}", file=sys.stderr)
+        return 2
     folder = Path(out)
     for sub in ("gds", "spice"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
     results = {}
     for name, (builder, expect, why) in CANVAS.items():
+        if names and name not in names:
+            continue
         results[name] = {"kind": "canvas", "expect": expect, "why": why, **run_canvas(name, builder, folder)}
         print(name, results[name]["status"], results[name]["seconds"], results[name].get("message", ""), flush=True)
     for name, (builder, expect, why) in ASSEMBLY.items():
+        if names and name not in names:
+            continue
         results[name] = {"kind": "assembly", "expect": expect, "why": why, **run_assembly(name, builder, folder)}
         print(name, results[name]["status"], results[name]["seconds"], results[name].get("message", ""), flush=True)
     relative = folder.resolve().relative_to(ROOT)
@@ -743,11 +827,11 @@ def main(out):
               and (result.get("spacing") or result.get("holes") or result.get("connected", {}).get("split")
                    or result.get("connected", {}).get("shorted") or result.get("connected", {}).get("loose_cuts"))]
     for name in faulty:
-        print(f"faulty: {name} connected={results[name]['connected']} spacing={results[name]['spacing']} "
-              f"holes={results[name]['holes']}")
+        print(f"faulty: {name} connected={results[name].get('connected')} spacing={results[name]['spacing']} "
+              f"holes={results[name].get('holes')}")
     unexpected = any((result["status"] == "refused") != (result["expect"] == "refuse") for result in results.values())
     return 1 if unexpected or faulty else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(sys.argv[1], sys.argv[2:]))

@@ -1,6 +1,6 @@
 # Router probe
 
-The sweep takes the router through assemblies of library cells. This probe puts it in smaller and harder places, 63 bare layouts and 11 assemblies, and runs the sign-off command's DRC on every layout it routes and LVS on the routed assemblies. It runs outside CI with `make route-probe`, which writes into `build/route_probe`.
+The sweep takes the router through assemblies of library cells. This probe puts it in smaller and harder places, 64 bare layouts and 12 assemblies, and runs the sign-off command's DRC on every layout it routes and LVS on the routed assemblies. It runs outside CI with `make route-probe`, which writes into `build/route_probe`. Names after the output folder run only those cases, for example `probe.py build/mine a_block_scale`.
 
 | Group | Cases | What the layouts hold |
 |---|---|---|
@@ -13,9 +13,24 @@ The sweep takes the router through assemblies of library cells. This probe puts 
 | Cell vias | 3 | via arrays of the parts under the routes |
 | Short hops | 6 | via pads of one layer a few grid steps apart |
 | Other | 11 | slots that a wire could close into a hole, sealed pads |
-| Assemblies | 11 | library cells joined by the router |
+| Long nets | 1 | two pads 250 µm apart in x and in y (`l_diagonal_250`) |
+| Assemblies | 12 | library cells joined by the router, one at the LNA's scale |
 
 For each routed layout the script also joins the merged metal through the cuts, to show that every net is whole and no two nets touch, and checks it for gaps under the spacing and for holes under 0.14 µm² with klayout.db. It fails if a case that should route is refused, if a case marked as refused routes, or if one of those checks finds a fault. Seven cases must be refused. Four of them are limits of the router: a met2 pin hemmed at the spacing on its own layer, and three straps of 0.14 µm whose centre lines fall between points of the 0.1 µm grid. The other three have no room at all: a pad sealed on every side, a via3 pad between walls it does not fit, and a 2.22 µm wire onto a 0.32 µm drain strap.
+
+`a_block_scale` is the placement of router issue 29 at the LNA's scale: `mim_dcblock` at (0, 0), `inverter_m1` at (240, 63), `res_ratio` at (241.5, 82) and `mirror_n` at (241.5, 50) µm, with 10 µm met4 pads whose lower left corners sit at (-20, 64), (268, 78) and (268, 40). Its seven nets are listed below. The parts' own straps cannot carry these currents, so the case tests the router alone. The pads are drawn in the top cell and carry the ports of their nets.
+
+| Net | Joins | Current (mA) |
+|---|---|---|
+| VDD | `inverter_m1` VDD, pad at (268, 78) | 3.8 |
+| VSS | `inverter_m1`, `mirror_n` and `res_ratio` VSS | 3.8 |
+| OUTF | `inverter_m1` OUT, `res_ratio` B3 | 3.8 |
+| FBN | `res_ratio` A3, `inverter_m1` INN | 1.0 |
+| RFIN | `mim_dcblock` BOT, pad at (-20, 64) | 1.0 |
+| BIAS | `mirror_n` OUT, pad at (268, 40) | 1.0 |
+| CIN | `inverter_m1` INP, `mim_dcblock` TOP | 0.1 |
+
+In a run of the two new cases alone on the working tree over commit 0539258, `l_diagonal_250` routed in 0.6 s after 32,644 points (the router of commit 0539258 stopped at the limit of 4,000,000 points after 58 s), and `a_block_scale` routed all seven nets in 58.2 s, 2,451,189 of its points for CIN and 181,033 for VSS. Both passed DRC, and the block passed LVS (145 devices and 9 ports).
 
 ## Result
 
