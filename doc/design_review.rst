@@ -215,3 +215,13 @@ A third design review read the plan's section on the LNA layout. Its rows that t
      - breaks a check
      - Only labels placed in the checked cell name a net, as a tie or a short. Tap under poly counts as missing.
      - ``tests/test_rings_hierarchy.py`` (a child's B label on the ring's net passes, a top label of another net on the ring fails, a ring labelled only in a child fails, ``ring_dnw`` beside ``mirror_p`` with no metal to its taps fails), ``tests/test_rings.py`` (rings tied only through via and via2 pass and fail with the via removed, which also catches the mutant; poly across the tap of ``ring_ptap``, ``ring_ntap`` and both taps of ``ring_dnw`` fails), and ``tests/test_ring_rules.py`` (every rule-set geometry of the ring and resistor generators measured on fresh layouts, each rule moved by one grid step fails). ``make check-rings`` passes every library cell as before.
+   * - 32 (26)
+     - The router's A* broke ties by insertion order, so every point in the box between two terminals tied on its estimate and was expanded. route_demo's two parts routed in 5.1 s at 200 µm apart in x and 50 s at 90 × 90 µm, and stopped at the 4,000,000-point limit after 94 s at 120 × 120 µm.
+     - blocks the layout
+     - Ties go to the point nearest the goal. The coarse grid for long nets is not built. In the review's placement the last net, CIN, still searches 2.45 million points of the 4 million limit behind the other six, so the LNA layout may need it.
+     - ``tests/test_route_search.py`` routes nets 120 µm apart in x and y, and 200 µm in x or y, within 100,000 points (about 6,000 used at 120 × 120 µm), and round a wall. The route probe's ``l_diagonal_250`` (250 µm in x and y) and ``a_block_scale`` (the review's placement with seven nets) record points and time (``studies/route_probe/README.md``).
+   * - 33 (28)
+     - The router kept only met3 away from a MiM plate, so a supply on met2 could cross the 9.1 pF M3 coupling plate and add about 92 fF at a node 12 Ω from RFIN.
+     - blocks s11
+     - Every plate with a margin of 0.4 µm (m3.3d) is a keep-out on met1 to met4 for every net but the plate's own two. Supplies round the capacitor field and the Miller-weighted RFIN allowance belong to the LNA layout, which is not drawn yet.
+     - ``tests/test_route.py``: a wire of another net goes round a plate on met1 and on met2 (both fail on the earlier router), and the plate's own nets land on their top and bottom plates. The route probe's MiM cases and assemblies pass DRC and LVS.
