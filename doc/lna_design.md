@@ -235,8 +235,10 @@ The sign-off run of the noise bench on commit fac80d0 drew 30 fixed-seed mismatc
 
 The sign-off run of the null bench with its 30 samples at tt on commit a9d4b4b gives a residue of -23.56 to -20.99 dB, mean -22.24 dB and σ 0.74 dB, so mean + 3σ is -20.03 dB against the -20 dB stretch row, met by 0.03 dB. That margin is well inside what 30 samples can tell about σ (about ±13 %, or ±0.3 dB on the 3σ point), so another draw of seeds may well miss it. The null moves with mismatch between 35.4 and 42.0 µA of IB2.
 
+`make mc N=300` on commit bd49406 ran 300 samples of both benches at tt. NF reads 3.812 to 4.042 dB with σ 0.038 dB, and 8 of the 300 samples (2.7 %) exceed 4 dB. The worst is the same sample 17 as in the run of 30, because the seeds of the first 30 samples are the same. The residue reads -24.36 to -20.29 dB with σ 0.74 dB, and mean + 3σ is -20.19 dB, so the stretch row holds over 300 samples by 0.19 dB. The null lies at 29.7 to 42.0 µA of IB2.
+
 ## What was not run
 
 - The layout, extraction and post-layout benches: `cells/lna.spice` is a schematic. The MiM plates and gate resistance are bounded by the study, not extracted.
-- The crossings of the extracted layout, the large-signal benches at the crossings other than the two kept as corners, and `make mc` with 300 samples.
+- The crossings of the extracted layout, and the large-signal benches at the crossings other than the two kept as corners.
 - The hand analysis of `doc/lna_analysis.md` is at the plan's budget point, not at these sizes, so the comparison of hand and simulation on this design stays open on its pending row.
