@@ -115,7 +115,17 @@ class Assembly:
         return found
 
 
-def draw(assembly: Assembly, name: str, draw_cell) -> Canvas:
+def draw(assembly: Assembly, name: str, draw_cell, pads=()) -> Canvas:
+    return place_and_route(assembly, name, draw_cell, pads)[0]
+
+
+def place_and_route(assembly: Assembly, name: str, draw_cell, pads=()):
+    """The drawn assembly and the routes of its nets.
+
+    A pad is (net, box in um, current in mA), a met4 square in the top cell. It joins the link
+    of its name at the link's current, or else the part pin that carries the port of its name
+    at the pad's current, and that port goes on the pad.
+    """
     canvas = Canvas(name)
     pins = {}
     for part in assembly.parts:
@@ -126,16 +136,31 @@ def draw(assembly: Assembly, name: str, draw_cell) -> Canvas:
         metal, box = pins[part_name][pin][0]
         return route.Terminal(metal, tuple(value / 1000 for value in (box.left, box.bottom, box.right, box.top)))
 
-    nets = [route.Net(link.name, tuple(terminal(*pin) for pin in link.pins), link.current)
-            for link in assembly.links]
-    route.route(canvas, nets)
+    nets = {link.name: (link.current, [terminal(*pin) for pin in link.pins]) for link in assembly.links}
+    padded = {}
+    for net, box, current in pads:
+        if net in padded:
+            raise ValueError(f"pad {net}: the net has a pad already")
+        if net not in nets:
+            pin = next(((part_name, pin) for port, part_name, pin in assembly.port_pins if port == net), None)
+            if pin is None:
+                raise ValueError(f"pad {net}: no link or port of that name")
+            nets[net] = (current, [terminal(*pin)])
+        canvas.box("met4", *(nm(value) for value in box))
+        nets[net][1].append(route.Terminal("met4", box))
+        padded[net] = box
+    routes = route.route(canvas, [route.Net(net, tuple(terminals), current)
+                                  for net, (current, terminals) in nets.items()])
     for port, part_name, pin in assembly.port_pins:
         if port in canvas.pins:
             continue
-        metal, box = pins[part_name][pin][0]
-        canvas.port(port, metal, box)
+        if port in padded:
+            canvas.port(port, "met4", kdb.Box(*(nm(value) for value in padded[port])))
+        else:
+            metal, box = pins[part_name][pin][0]
+            canvas.port(port, metal, box)
     canvas.move_to_origin()
-    return canvas
+    return canvas, routes
 
 
 def netlist(assembly: Assembly, name: str, body) -> str:

@@ -4,6 +4,8 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 from islib import cells
 
@@ -34,3 +36,12 @@ def setting(tmp_path, name):
     netlist.write_text(cells.netlist(name))
     lib = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     return {"name": name, "lib": lib, "netlist": netlist}
+
+
+def post(module, folder):
+    """A post script of islib.measure as signoff starts it, from the project's root, with no
+    site-packages so that only the standard library is there."""
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, "-S", "-m", f"islib.measure.{module}"],
+                          cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True,
+                          env=environment)

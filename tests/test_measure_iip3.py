@@ -2,14 +2,12 @@
 that must be refused."""
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from islib.measure import iip3
+import spice_run
 from spice_run import run, values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,9 +15,7 @@ CASES = ROOT / "tests" / "cases" / "iip3"
 
 
 def post(folder):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "-S", "-m", "islib.measure.iip3"], cwd=ROOT, capture_output=True,
-                          text=True, env=environment)
+    return spice_run.post("iip3", folder)
 
 
 def emf_peak(dbm):

@@ -1,14 +1,11 @@
 import math
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from islib.measure import ac, noise
-from spice_run import run, values
+from spice_run import post, run, values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -16,11 +13,6 @@ OUTPUTS = CASES / "lna_bench"
 K = noise.BOLTZMANN
 
 
-def post(module, folder):
-    """A post script as signoff starts it, with no site-packages so that only the stdlib is there."""
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "-S", "-m", f"islib.measure.{module}"], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
 
 
 def figures(module, folder, names):

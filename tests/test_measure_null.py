@@ -1,13 +1,11 @@
 import cmath
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from islib.measure import null
+import spice_run
 from spice_run import run, values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,10 +20,7 @@ BAND = [0.2e9 + index * 0.01e9 for index in range(81)]
 
 
 def post(folder):
-    """The post script as signoff starts it, with no site-packages."""
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "-S", "-m", "islib.measure.null"], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
+    return spice_run.post("null", folder)
 
 
 def figures(folder):

@@ -1,13 +1,11 @@
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from islib.measure import p1db
+import spice_run
 from spice_run import run, values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,10 +17,7 @@ REFERENCE_DBM = -50.0
 
 
 def post(folder):
-    """The post script as signoff starts it, with no site-packages so that only the stdlib is there."""
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "-S", "-m", "islib.measure.p1db"], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
+    return spice_run.post("p1db", folder)
 
 
 def bench(tmp_path, standin, text=None):

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from islib import cells, mim, route, spice
-from islib.assembly import Assembly, Link, Part
+from islib.assembly import Assembly, Link, Part, place_and_route
 from islib.mirror import Mirror
 from islib.route import Net, RoutingError, Terminal
 
@@ -590,3 +590,33 @@ def test_two_cells_under_one_name_are_refused():
     ports = PORTS + (("INX", "MX", "IN"), ("OUTX", "MX", "OUT"), ("VSSX", "MX", "VSS"))
     with pytest.raises(ValueError):
         assembly(parts=parts, port_pins=ports)
+
+
+# pads in the assembly's top cell
+
+def test_pads_join_a_link_and_carry_a_port():
+    """A VSS pad joins the VSS link at its 2 mA, and an OUT pad takes the mirror's OUT pin at 0.1 mA."""
+    pads = (("VSS", (-10, 0, -5, 5), 2.0), ("OUT", (0, 20, 3, 23), 0.1))
+    layout, routes = place_and_route(DEMO, "padded", cells.draw_cell, pads)
+    by_net = {found.net.name: found for found in routes}
+    assert set(by_net) == {"VSS", "IN", "OUT"}
+    assert by_net["VSS"].net.current == 2.0 and by_net["OUT"].net.current == 0.1
+    assert Terminal("met4", (-10, 0, -5, 5)) in by_net["VSS"].net.terminals
+    assert layout.pins["OUT"][0][0] == "met4"
+    assert layout.pins["REF"][0][0] != "met4"
+
+
+@pytest.mark.parametrize("pads, message", [
+    ((("NONE", (-10, 0, -5, 5), 1.0),), "no link or port"),
+    ((("OUT", (-10, 0, -5, 5), 0.1), ("OUT", (0, 20, 3, 23), 0.1)), "a pad already"),
+])
+def test_bad_pads_are_refused(pads, message):
+    with pytest.raises(ValueError, match=message):
+        place_and_route(DEMO, "padded", cells.draw_cell, pads)
+
+
+def test_draw_without_pads_is_place_and_route():
+    plain = cells.draw("route_demo")
+    layout, _ = place_and_route(DEMO, "route_demo", cells.draw_cell)
+    for layer in METALS:
+        assert (plain.region(layer) ^ layout.region(layer)).is_empty()

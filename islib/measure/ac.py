@@ -23,35 +23,49 @@ COLUMNS = ("frequency", "v(e)", "v(e)", "v(rfin)", "v(rfin)", "v(rfout)", "v(rfo
 
 # Readers
 
-def read_table(path, columns):
-    """Rows of a wrdata file written with wr_singlescale and wr_vecnames, frequency first."""
+def read_lines(path):
+    """The lines of a bench's output file; a missing or unreadable file is refused."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except FileNotFoundError:
         raise ValueError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: cannot be read ({error})") from None
 
+
+def check_header(path, lines, columns):
+    """Refuse a file whose first line is not the expected wrdata header."""
     if not lines or tuple(lines[0].split()) != tuple(columns):
         found = lines[0].split() if lines else "nothing"
         raise ValueError(f"{path}: the header reads {found}, where {list(columns)} is expected")
 
+
+def numbers(path, number, words, count):
+    """One row of `count` finite numbers, or ValueError naming the line."""
+    if len(words) != count:
+        raise ValueError(f"{path} line {number}: {len(words)} columns, where {count} are expected")
+    row = []
+    for word in words:
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{path} line {number}: {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path} line {number}: {word} is not finite")
+        row.append(value)
+    return row
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file written with wr_singlescale and wr_vecnames, frequency first."""
+    path = Path(path)
+    lines = read_lines(path)
+    check_header(path, lines, columns)
+
     rows = []
     for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(columns):
-            raise ValueError(f"{path} line {number}: {len(words)} columns, where {len(columns)} "
-                             f"are expected")
-        row = []
-        for word in words:
-            try:
-                value = float(word)
-            except ValueError:
-                raise ValueError(f"{path} line {number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path} line {number}: {word} is not finite")
-            row.append(value)
+        row = numbers(path, number, line.split(), len(columns))
         if rows:
             before = rows[-1][0]
             if row[0] <= before:

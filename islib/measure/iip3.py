@@ -4,7 +4,7 @@ import cmath
 import math
 import sys
 
-from islib.measure.ac import folder
+from islib.measure.ac import check_header, folder, numbers, read_lines
 
 TONES = (490e6, 510e6)                  # Hz
 PRODUCTS = (470e6, 530e6)               # 2 f1 - f2 and 2 f2 - f1, each beside its own tone
@@ -25,27 +25,12 @@ COLUMNS = ("time", "v(e)", "v(rfout)")
 
 def read_record(path):
     """Times and the v(e) and v(rfout) columns of a wrdata file of a transient."""
-    try:
-        lines = open(path).read().splitlines()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot be read ({error})") from None
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        found = lines[0].split() if lines else "nothing"
-        raise ValueError(f"{path}: the header reads {found}, where {list(COLUMNS)} is expected")
+    lines = read_lines(path)
+    check_header(path, lines, COLUMNS)
 
     times, emf, output = [], [], []
     for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise ValueError(f"{path} line {number}: {len(words)} columns, where {len(COLUMNS)} are expected")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path} line {number}: {line.strip()!r} holds something that is not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise ValueError(f"{path} line {number}: a value is not finite")
+        row = numbers(path, number, line.split(), len(COLUMNS))
         if times and row[0] <= times[-1]:
             raise ValueError(f"{path} line {number}: time {row[0]:g} s follows {times[-1]:g} s")
         times.append(row[0])

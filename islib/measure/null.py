@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from islib.measure.ac import END_MATCH, band, decibels, folder, interpolated
+from islib.measure.ac import END_MATCH, band, decibels, folder, interpolated, numbers, read_lines
 from islib.measure.ac import MAX_STEP as MAX_FREQUENCY_STEP
 
 NOMINAL_IB2 = 25e-6             # A, the bench's Ib2
@@ -40,12 +40,7 @@ def read_null(path):
     for each IB2 step.
     """
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot be read ({error})") from None
+    lines = read_lines(path)
     if not lines:
         raise ValueError(f"{path}: the file is empty")
 
@@ -60,7 +55,7 @@ def read_null(path):
             continue
         if not blocks:
             raise ValueError(f"{path} line {number}: a row before the first header")
-        blocks[-1][1].append((number, _row(path, number, words)))
+        blocks[-1][1].append((number, numbers(path, number, words, len(COLUMNS))))
 
     points = [_point(path, start, rows) for start, rows in blocks]
     first = points[0].frequencies
@@ -69,22 +64,6 @@ def read_null(path):
             raise ValueError(f"{path} line {start}: the block's frequencies differ from the "
                              f"first block's")
     return points
-
-
-def _row(path, number, words):
-    if len(words) != len(COLUMNS):
-        raise ValueError(f"{path} line {number}: {len(words)} columns, where {len(COLUMNS)} are "
-                         f"expected")
-    row = []
-    for word in words:
-        try:
-            value = float(word)
-        except ValueError:
-            raise ValueError(f"{path} line {number}: {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path} line {number}: {word} is not finite")
-        row.append(value)
-    return row
 
 
 def _point(path, start, rows):

@@ -1,10 +1,9 @@
 """Input 1 dB compression point of the LNA from the compression bench's bisection table."""
 
-import math
 import sys
 from pathlib import Path
 
-from islib.measure.ac import folder
+from islib.measure.ac import check_header, folder, numbers, read_lines
 
 DROP_DB = 1.0
 RESOLUTION_DB = 0.25
@@ -33,33 +32,12 @@ COLUMNS = ("step", "set_dbm", "source_dbm", "gain_db", "cycles")
 def read_steps(path):
     """(available power in dBm, gain in dB) of each step, the small-signal reference first."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot be read ({error})") from None
-
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        found = lines[0].split() if lines else "nothing"
-        raise ValueError(f"{path}: the header reads {found}, where {list(COLUMNS)} is expected")
+    lines = read_lines(path)
+    check_header(path, lines, COLUMNS)
 
     points = []
     for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise ValueError(f"{path} line {number}: {len(words)} columns, where {len(COLUMNS)} "
-                             f"are expected")
-        row = []
-        for word in words:
-            try:
-                value = float(word)
-            except ValueError:
-                raise ValueError(f"{path} line {number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path} line {number}: {word} is not finite")
-            row.append(value)
-        step, set_dbm, source_dbm, gain_db, cycles = row
+        step, set_dbm, source_dbm, gain_db, cycles = numbers(path, number, line.split(), len(COLUMNS))
 
         if step != len(points):
             raise ValueError(f"{path} line {number}: step {step:g} where step {len(points)} "

@@ -8,13 +8,15 @@ crossings that crossings.toml adds, and writes crossings.md beside this file.
 import argparse
 import csv
 import math
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "studies" / "device_noise"))
+
+import noise as device_noise  # noqa: E402
 
 # the small-signal rows, in the order of the table
 ROWS = ("gain", "bandwidth", "s11", "nf", "idd")
@@ -147,12 +149,8 @@ def main(argv=None):
     try:
         limits, corners, crossings = read_config(arguments.config)
         values = read_values(arguments.runs / f"crossings.sim.{bench}" / "spec" / "values.csv" for bench in BENCHES)
-        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        if subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "cells", "benches", "islib",
-                           "signoff/lna.limits.toml", "studies/crossings/crossings.toml", "studies/crossings/table.py"],
-                          capture_output=True, text=True, check=True).stdout.strip():
-            commit += " with a changed working tree"
+        commit = device_noise.revision("cells", "benches", "islib", "signoff/lna.limits.toml",
+                                       "studies/crossings/crossings.toml", "studies/crossings/table.py")
         text = write(values, limits, corners, crossings,
                      f"from signoff sim studies/crossings/crossings.toml ac, noise and supply --schematic on commit {commit}")
     except (TableError, KeyError, tomllib.TOMLDecodeError) as error:

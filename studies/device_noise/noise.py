@@ -396,11 +396,11 @@ def device_row(part, corner, figures):
     }
 
 
-def revision():
-    """The commit, and whether this script differs from it."""
+def revision(*paths):
+    """The commit, and whether the given paths (this script by default) differ from it."""
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", GENERATOR],
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", *(paths or (GENERATOR,))],
                              capture_output=True, text=True, check=True).stdout.strip()
     return f"{commit} (working tree)" if changed else commit
 

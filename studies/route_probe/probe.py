@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 from islib import route  # noqa: E402
-from islib.assembly import Assembly, Link, Part  # noqa: E402
+from islib.assembly import Assembly, Link, Part, place_and_route  # noqa: E402
 from islib.cells import CELLS, draw_cell  # noqa: E402
 from islib.draw import Canvas, nm  # noqa: E402
 from islib.route import Net, RoutingError, Terminal  # noqa: E402
@@ -729,54 +729,13 @@ def connected(found, nets):
     return {"split": split, "shorted": len(set(roots)) < len(roots), "loose_cuts": len(metal.loose)}
 
 
-def draw_with_pads(name, cell, pads):
-    """An assembly drawn as islib.assembly.draw draws it, with met4 pads in the top cell.
-
-    A pad is (net, box in um, current). It joins the link of that name, or else the part pin
-    that the port of that name is on, at the pad's current, and the port goes on the pad.
-    """
-    canvas = Canvas(name)
-    pins = {}
-    for part in cell.parts:
-        child = draw_cell(part.cell_name, part.cell)
-        pins[part.name] = canvas.instance(child, kdb.Trans(nm(part.at[0]), nm(part.at[1])))
-
-    def terminal(part_name, pin):
-        metal, box = pins[part_name][pin][0]
-        return Terminal(metal, tuple(value / 1000 for value in (box.left, box.bottom, box.right, box.top)))
-
-    nets = {link.name: (link.current, [terminal(*pin) for pin in link.pins]) for link in cell.links}
-    for pad_net, box, current in pads:
-        canvas.box("met4", *(nm(value) for value in box))
-        if pad_net not in nets:
-            pin = next((part_name, pin) for port, part_name, pin in cell.port_pins if port == pad_net)
-            nets[pad_net] = (current, [terminal(*pin)])
-        nets[pad_net][1].append(Terminal("met4", box))
-    routes = route.route(canvas, [Net(net_name, tuple(terminals), current)
-                                  for net_name, (current, terminals) in nets.items()])
-    padded = {pad_net: box for pad_net, box, _ in pads}
-    for port, part_name, pin in cell.port_pins:
-        if port in canvas.pins:
-            continue
-        if port in padded:
-            canvas.port(port, "met4", kdb.Box(*(nm(value) for value in padded[port])))
-        else:
-            metal, box = pins[part_name][pin][0]
-            canvas.port(port, metal, box)
-    canvas.move_to_origin()
-    return canvas, routes
-
-
 def run_assembly(name, builder, folder):
     cell, pads = builder(), ()
     if isinstance(cell, tuple):
         cell, pads = cell
     start = time.perf_counter()
     try:
-        if pads:
-            found, routes = draw_with_pads(name, cell, pads)
-        else:
-            found, routes = draw_cell(name, cell), ()
+        found, routes = place_and_route(cell, name, draw_cell, pads)
     except RoutingError as error:
         return {"status": "refused", "seconds": round(time.perf_counter() - start, 2), "message": describe(error)}
     seconds = round(time.perf_counter() - start, 2)

@@ -20,7 +20,7 @@ A guard ring is a closed tap band round a box, with tap, li and met1 drawn as on
 
 The PNP array holds nine pnp_05v5 devices of one emitter size, 0.68 or 3.40 µm square, in a 3 × 3 block with the single device in the centre and the eight round it, inside a ring of dummy devices. The grid comes from `islib.placement` in common centroid with `ring=True`, which adds full rows of dummies above and below, so the array reads `D D D D D`, `D B B B D`, `D B A B D`, `D B B B D`, `D D D D D` from the bottom up, and `check_pattern` holds both centroids on the centre. Each device is drawn as the kit's characterised device is drawn: a p+ emitter, an ntap base ring 0.345 µm outside it and 0.36 µm wide, and an n-well 0.18 µm beyond the ring (difftap.10), all under the PNP marker (82/44) that Magic needs to find the device. The model's base resistance assumes that geometry, so we keep it, although difftap.3 alone would allow a gap of 0.27 µm. The wells stand 1.27 µm apart (nwell.2a). A ptap mesh 1.01 µm wide fills the gaps 0.13 µm from every well (difftap.11) and joins a 0.5 µm ptap ring round the array, and mesh and ring together are the collector of every device, on VSS. The eight emitters are joined on met2 by a square loop through their centres, which leaves the array at the bottom. The centre emitter leaves to the left on met3 over the loop, and the nine base rings are joined on met3 from two vias on the top side of each ring and leave to the right. A dummy's emitter, base ring and the mesh beside it are one met1 sheet on VSS, so each dummy has emitter, base and collector on one net. The cell states its collector ring and all 25 base rings to the ring check.
 
-A cell built from other cells is an assembly. It places library cells as child instances, which keep their library names in the GDS, and the router draws the nets between them. Its netlist carries each part's subcircuit and then its own, which instantiates them. Each net comes with its terminals, which are pin boxes of the children, and with its DC current at the worst corner. A wire is max(minimum width, I/J) wide, rounded up to 10 nm, where J is the limit of the kit's technology LEF (DCCURRENTDENSITY AVERAGE in `sky130_fd_sc_hd__nom.tlef`, read at run time) divided by 3.1. The LEF states its limits at a 90 °C junction, and Black's equation with E_a = 0.8 eV and a current exponent of 2 gives 3.08 from there to 125 °C. That leaves 0.90 mA/µm on met1 and met2 and 2.19 mA/µm on met3 and met4, so 2 mA takes 2.22 µm of met1. Each via is a square array of at least I/I_cut cuts (0.094 mA per via cut and 0.155 mA per via2 or via3 cut), on a pad as wide as the wider of its two wires and at least as large as the cuts' enclosure and the metals' least area need.
+A cell built from other cells is an assembly. It places library cells as child instances, which keep their library names in the GDS, and the router draws the nets between them. Its netlist carries each part's subcircuit and then its own, which instantiates them. Each net comes with its terminals, which are pin boxes of the children, and with its DC current at the worst corner. An assembly may also take met4 pads in its top cell (`islib.assembly.place_and_route`, which returns the routes too): a pad joins the link of its name, or else the part pin that carries the port of its name, and the port moves onto the pad. A wire is max(minimum width, I/J) wide, rounded up to 10 nm, where J is the limit of the kit's technology LEF (DCCURRENTDENSITY AVERAGE in `sky130_fd_sc_hd__nom.tlef`, read at run time) divided by 3.1. The LEF states its limits at a 90 °C junction, and Black's equation with E_a = 0.8 eV and a current exponent of 2 gives 3.08 from there to 125 °C. That leaves 0.90 mA/µm on met1 and met2 and 2.19 mA/µm on met3 and met4, so 2 mA takes 2.22 µm of met1. Each via is a square array of at least I/I_cut cuts (0.094 mA per via cut and 0.155 mA per via2 or via3 cut), on a pad as wide as the wider of its two wires and at least as large as the cuts' enclosure and the metals' least area need.
 
 The router runs A* on one 0.1 µm grid that the four layers share. met1 and met3 run only in x and met2 and met4 only in y, a step costs one pitch and a via ten. Every metal shape already drawn belongs to the net whose terminal it reaches, through vias if need be, or to no net. Everything that is not the net's own is an obstacle grown by half the wire plus the kit's spacing, which is 0.28 µm on met1 and met2 and 0.40 µm on met3 and met4 beside metal over 3 µm wide. The wide spacing is taken from the other nets' metal merged, so a narrow strap that a wide route has merged into is wide where the merge makes it so. MiM plates keep met3 1.34 µm away (capm.11), and every plate (its met3 with the capm on it) keeps the wires of every net but its own two 0.4 µm away on met1 to met4 (m3.3d), so that no wire runs under a plate, where Magic counts 82 aF/µm from a 0.14 µm met2 wire. A wire may run into its own net's metal, or pass it at the spacing, but never run along it any closer, because the gap would be a notch. Where a wire overlaps its own metal near an edge or runs beside it, the merged metal is checked with klayout.db as the two decks check it: edges of metal over 3 µm wide keep the wide spacing from every other edge, the metal within that spacing of it keeps it too (Magic's met1.3a, which catches small jogs), other edges keep the plain spacing, and no hole is smaller than the kit allows (m1.7). Each via keeps its pads and cuts clear of the via that the path last came through: the search carries that via's layer and the steps run since, and a run never turns back. A wire lands on a terminal by overlapping its box along each axis by the wire's width, or by the box's where that is less, short of one grid pitch at most, so the current enters through the full wire and a thin strap is covered across its whole width. Among points of equal estimated cost the search takes the one nearest the goal, so it runs toward the goal instead of filling the box between the terminals: a net 120 µm apart in x and y expands about 6,000 points, where the search stopped at the limit of 4,000,000 before. The limit is a count of points. Nets are routed in order of falling current and then by name, so the order in which they are given does not matter. A net with several terminals grows from its first terminal to the nearest one not yet reached. Nothing is drawn until every net has its route, and a net that cannot be routed raises an error that names the net and the terminal, either one with no free point for its wire or one that no path reaches.
 

@@ -1,6 +1,6 @@
 # The LNA schematic
 
-This is the noise-cancelling LNA of `../shared/architecture.md` (The LNA) as revised after the second review, at schematic level. `islib/lna.py` holds every size and value in the `Lna` dataclass and builds `cells/lna.spice` from library cells: kit devices only, mirrors of unit devices, every repeated resistor segment and MiM unit its own instance, and no `m=`. The layout is not drawn yet.
+This is the noise-cancelling LNA of the plan (architecture, The LNA), as the plan stood after the second round of the design review, at schematic level. `islib/lna.py` holds every size and value in the `Lna` dataclass and builds `cells/lna.spice` from library cells: kit devices only, mirrors of unit devices, every repeated resistor segment and MiM unit its own instance, and no `m=`. The layout is not drawn yet.
 
 These runs made the figures here:
 
