@@ -225,3 +225,21 @@ A third design review read the plan's section on the LNA layout. Its rows that t
      - blocks s11
      - Every plate with a margin of 0.4 µm (m3.3d) is a keep-out on met1 to met4 for every net but the plate's own two. Supplies round the capacitor field and the Miller-weighted RFIN allowance belong to the LNA layout, which is not drawn yet.
      - ``tests/test_route.py``: a wire of another net goes round a plate on met1 and on met2 (both fail on the earlier router), and the plate's own nets land on their top and bottom plates. The route probe's MiM cases and assemblies pass DRC and LVS.
+
+Findings on the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - The LNA documents claimed S11 holds with plates and 0.2 pF, and omitted the reference currents, RFOUT's load, the bandwidth's reference and instability below the band.
+     - misleads users
+     - README port table, ``doc/lna_design.md`` corrected.
+     - None, documents only.

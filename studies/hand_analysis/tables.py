@@ -39,7 +39,7 @@ CAPACITORS = {"feedback_capacitance": 11e-12, "m1n_coupling": 5.5e-12, "m1p_coup
 # kept at RFIN for extraction, as the study did for S11
 EXTRACTION = 0.2e-12
 
-# MiM plate to substrate, 12.4 aF/um² with edges from the kit's technology LEF
+# MiM plate to substrate, the area term alone of the kit's technology LEF
 PLATE = 12.4e-18
 
 NF_LIMIT_DB = 4.0

@@ -179,7 +179,7 @@ def run_variant(root, name, text, jobs):
         return {corner: job.result() for corner, job in work.items()}, split.result()
 
 
-# met3 plate to substrate with edges, from the kit's technology LEF, in F/um^2
+# met3 plate to substrate, the area term alone of the kit's technology LEF, in F/um^2
 PLATE = 12.4e-18
 
 

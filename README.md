@@ -111,7 +111,18 @@ The extraction in the sign-off run on commit 0733887 adds 2.67 pF of wiring betw
 
 ## The LNA schematic
 
-`islib/lna.py` holds the noise-cancelling LNA: the `Lna` dataclass with every size and value, and its schematic built from library cells into `cells/lna.spice` (generated; `make update-views` writes it with the other views). It has the ports RFIN, RFOUT, IBIAS, IB2, VDD and VSS, and the inner nets X1, S2 and VG2, which the benches read as `xdut.x1`, `xdut.s2` and `xdut.vg2`. Every device is the kit's: nfet_01v8, pfet_01v8, res_high_po, res_xhigh_po and cap_mim_m3_1, each repeated segment or unit its own instance.
+`islib/lna.py` holds the noise-cancelling LNA: the `Lna` dataclass with every size and value, and its schematic built from library cells into `cells/lna.spice` (generated; `make update-views` writes it with the other views). Every device is the kit's: nfet_01v8, pfet_01v8, res_high_po, res_xhigh_po and cap_mim_m3_1, each repeated segment or unit its own instance.
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | the specification's 50 Ω source, connected directly; the pin sits at 0 V DC and draws no DC current, because every path into the amplifier goes through a MiM capacitor |
+| RFOUT | output | DC-coupled; every figure is for a load of 100 fF to VSS, and a resistive load such as 50 Ω takes most of the gain |
+| IBIAS | input | reference current for the M1 and M3 bias legs, 50 µA flowing into the pin, into an NMOS diode |
+| IB2 | input | reference current for M2 and its gate bias, 25 µA flowing into the pin, into an NMOS diode |
+| VDD | supply | 1.8 V |
+| VSS | ground | also the substrate tie |
+
+The reference currents of every figure are constant over process, temperature and supply. A reference that rises with temperature, such as a PTAT current, raises every bias leg with it and takes the supply current over its limit at the hot corners. The inner nets X1, S2 and VG2 are read by the benches as `xdut.x1`, `xdut.s2` and `xdut.vg2`.
 
 `benches/ac.sp`, `benches/noise.sp`, `benches/supply.sp`, `benches/iip3.sp` (two tones), `benches/p1db.sp` (compression) and `benches/null.sp` (the cancellation null against IB2) put the specification's source, an EMF behind 50 Ω, straight into RFIN; the noise bench's source resistor is noiseless, and `islib/measure/` adds the 290 K source. `signoff/lna.toml` holds the cell `lna` on its schematic (`layout = ""`) with these benches until the layout exists, so `signoff sim signoff/lna.toml ac --schematic` runs the rows at the five corners of the specification and at ff_highrc_cold and ff_highrc_hot, two crossings of fast transistors with high passives that hold S11 with less margin than any of those corners. `make crossings` runs the eight crossings that the specification's corners leave out (`studies/crossings`). `doc/lna_design.md` gives the sizes, the operating point, the input and noise budgets, the corner table, the NF attempts, the crossings, the large-signal and null tables and the mismatch spread, each with the run that made it. `make mc N=300` runs more mismatch samples of the noise and null benches at tt. On the schematic every binding row is met except NF (5.19 dB at ff_hot), NF under mismatch (2 samples of 30 over 4 dB) and IIP3 (-10.98 dBm at ss_hot), which stay on `signoff/pending`.
 
