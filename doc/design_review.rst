@@ -24,7 +24,7 @@ First review
      - With M2 loading X1, R_in rises to 74 Ω, which allows only 0.92 pF at 1.5 GHz. The input carries about 1.45 pF (M1 gate with Miller 0.65 pF, M3 path 0.33 pF, DC-block plate 0.42 pF, wiring), so S11 reaches -8.7 dB.
      - blocks s11
      - R_in includes the conductance of M2 and is sized to 50 Ω. The input budget is 1.2 pF with 0.2 pF kept for extraction, and a cascode removes the Miller term of M3.
-     - Not written yet: the ac bench on the schematic with 0.2 pF added at RFIN, at all corners.
+     - ``studies/lna_attempts`` on commit fac80d0 runs the ac bench with 0.2 pF added at RFIN at the five corners: -10.33 dB at worst (ss_cold), -10.11 dB with the MiM plates. Not run by the project: 0.2 pF at the two kept crossings, where the row misses (``doc/lna_design.md``, Corner table).
    * - 3
      - A self-biased 90/180 µm inverter draws 2.72 mA at tt, 0.67 mA at ss_cold and 6.2 mA at ff_hot. At ss_cold R_in is near 115 Ω and S11 near -8 dB across the band.
      - blocks s11, idd

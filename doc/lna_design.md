@@ -50,7 +50,7 @@ RFIN reads 0 V and no DC current flows into the source at any corner. IBIAS and 
 
 ## Input capacitance
 
-By hand at tt (the study, Input capacitance at tt): each path's gate capacitance from the operating point (C_gg plus the overlaps C_gso and C_gdo, with the drain held), in series with its coupling capacitor, with its plate on the gate side. A plate is the capacitor's merged met3 area at 12.4 aF/µm², the area term of the kit's technology LEF. The plate model leaves out the perimeter term, which Magic's extraction also counts (40.99 aF/µm of met3 edge beside 12.37 aF/µm² of area in the nominal style of the kit's Magic technology file, extract section), so the plate figures here fall short of what extraction will give, and every S11 figure with plates is optimistic.
+By hand at tt (the study, Input capacitance at tt): each path's gate capacitance from the operating point (C_gg plus the overlaps C_gso and C_gdo, with the drain held), in series with its coupling capacitor, with its plate on the gate side. A plate is the capacitor's merged met3 area at 12.4 aF/µm², the area term of the kit's technology LEF. The model leaves out the perimeter term, which Magic also extracts (40.99 aF/µm of met3 edge in the nominal style of the kit's Magic technology file, extract section).
 
 | Path | Gate (pF) | Coupling (pF) | Plate (fF) | Seen at RFIN (pF) |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The plates cost S11 0.29 dB at the worst of the five corners (-11.63 to -11.34 d
 
 ## Corner table
 
-From the sign-off runs on commit fac80d0 (gain the least over 0.2 to 1 GHz, NF the greatest over 0.2 to 1 GHz, S11 the greatest over 0.1 to 1.5 GHz). The bandwidth is the first frequency above the in-band peak at which the gain falls 3 dB under its greatest value over 0.2 to 1 GHz. Note that below the band, at a few MHz, the gain peaks higher than anywhere in 0.2 to 1 GHz, so a -3 dB point taken from the peak of the whole response reads far lower. The ac bench's sweep starts at 10 MHz and does not show that peak. The two right-hand columns are from the study on the same commit for the five corners, and from `studies/crossings/shares.md` for the two kept crossings. The project's studies have not run the two kept crossings with 0.2 pF on top of the plates, but the same plate model with 0.2 pF from RFIN to VSS misses the S11 limit at both, which their cells state without a figure.
+From the sign-off runs on commit fac80d0 (gain the least over 0.2 to 1 GHz, NF the greatest over 0.2 to 1 GHz, S11 the greatest over 0.1 to 1.5 GHz). The bandwidth is the first frequency above the in-band peak at which the gain falls 3 dB under its greatest value over 0.2 to 1 GHz. Note that below the band, at a few MHz, the gain peaks higher than anywhere in 0.2 to 1 GHz, so a -3 dB point taken from the peak of the whole response reads far lower. The two right-hand columns are from the study on the same commit for the five corners, and from `studies/crossings/shares.md` for the two kept crossings, whose last cells are stated without a figure because no run of the project made them (What was not run).
 
 | Corner | Gain (dB) | BW (GHz) | S11 (dB) | NF (dB) | Idd (mA) | S11 with plates (dB) | S11 with plates and 0.2 pF (dB) |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ From the sign-off runs on commit fac80d0 (gain the least over 0.2 to 1 GHz, NF t
 
 Every binding row except NF is met at every corner on the schematic: gain by 0.80 dB at ff_hot, bandwidth by 0.47 GHz at ss_hot, S11 by 0.69 dB at ff_highrc_hot (1.63 dB at ss_cold among the specification's corners), current by 0.79 mA at ff_hot. NF misses at ss_hot (4.44 dB), ff_hot (5.19 dB) and ff_highrc_hot (4.50 dB), and its worst is always at 0.2 GHz, where M3's flicker noise adds to its channel noise. The worst gain is at 1 GHz, and S11 is worst at 1.5 GHz except at ff_hot (0.1 GHz).
 
-The plan's targets are held only in part: bandwidth at 4 corners of 5 (1.97 GHz at ss_hot), gain at 4 of 5 (12.80 dB at ff_hot), supply current at 2 of 5 (13.09, 13.72 and 14.21 mA at tt and the hot corners), S11 with 0.2 pF at 1 of 5 (-11.69 dB at ff_cold; -10.33 dB at ss_cold), and NF at 1 of 5 (3.02 dB at ss_cold). With the plates and the 0.2 pF together, S11 misses its limit at the two kept crossings, ff_highrc_cold and ff_highrc_hot. At the five corners of the specification it holds (-10.11 dB at ss_cold) only with the plates' area capacitance alone. The plates' perimeter capacitance, which Magic extracts, takes ss_cold past the limit and ss_hot to it. Within the plan's 0.2 pF allowance the layout therefore has no S11 margin left at ss_cold and ss_hot or at the kept crossings. Once the layout exists, its extraction replaces both the plate model and the allowance.
+The plan's targets are held only in part: bandwidth at 4 corners of 5 (1.97 GHz at ss_hot), gain at 4 of 5 (12.80 dB at ff_hot), supply current at 2 of 5 (13.09, 13.72 and 14.21 mA at tt and the hot corners), S11 with 0.2 pF at 1 of 5 (-11.69 dB at ff_cold; -10.33 dB at ss_cold), and NF at 1 of 5 (3.02 dB at ss_cold). With the plates and the 0.2 pF together, S11 misses its limit at the two kept crossings, ff_highrc_cold and ff_highrc_hot. At the five corners of the specification it holds (-10.11 dB at ss_cold) only with the plates' area capacitance alone. The plates' perimeter capacitance, which Magic extracts, takes ss_cold past the limit and ss_hot to it. Once the layout exists, its extraction replaces both the plate model and the allowance.
 
 ## Noise budget
 
@@ -245,6 +245,6 @@ The LNA is stable from the specification's 50 Ω source and with RFIN open or sh
 
 - The layout, extraction and post-layout benches: `cells/lna.spice` is a schematic. The MiM plates and gate resistance are bounded by the study, not extracted.
 - The crossings of the extracted layout, and the large-signal benches at the crossings other than the two kept as corners.
-- S11 with the plates and 0.2 pF at the two kept crossings, and S11 with the plates' perimeter capacitance. The statements on both in the Corner table come from runs outside the project's studies.
-- The response below 10 MHz, where the ac bench's sweep starts, and any source other than 50 Ω. The statements in Source impedance and stability come from runs outside the project's benches.
+- S11 with the plates and 0.2 pF at the two kept crossings, and S11 with the plates' perimeter capacitance. What the Corner table says of both comes from runs outside the project's studies.
+- The response below 10 MHz, where the ac bench's sweep starts, and any source other than 50 Ω. What the Corner table says of the gain below the band and what Source impedance and stability says come from runs outside the project's benches.
 - The hand analysis of `doc/lna_analysis.md` is at the plan's budget point, not at these sizes, so the comparison of hand and simulation on this design stays open on its pending row.

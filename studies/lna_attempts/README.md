@@ -6,7 +6,7 @@ It holds:
 
 - **design**: the `Lna` defaults. Per corner: least gain over 0.2 to 1 GHz, bandwidth, greatest S11 over 0.1 to 1.5 GHz, the same S11 with 0.2 pF more at RFIN, greatest NF over 0.2 to 1 GHz, supply current, RFOUT, and the drain currents of M1, M2 and the two M3 halves (one finger's current from the operating point, times the fingers).
 - **Three NF attempts**, each of one kind: `m2_cancel` (twice the sink, so M2 runs nearer the cancellation condition), `m3_pmos` (the g_m split between the M3 halves moved to the PMOS) and `rf_high` (R_F raised from 203 to 236 Ω).
-- **design_with_plates**: the design with each MiM capacitor's met3 plate loaded to VSS. The kit's cap_mim_m3_1 has no capacitance from its plate to substrate. Each plate's area is measured on the drawn cell (`islib.mim.draw`) and taken at 12.4 aF/µm², the area term of the kit's technology LEF. The perimeter term (40.99 aF/µm of met3 edge in the same LEF), which Magic's extraction also counts, is left out, so the plates read low. The plates sit on the gate side of each input coupling, on X1 for C_F and on S2 for C_2, as `Lna.groups` connects them. The column "S11 with 0.2 pF" adds 0.2 pF at RFIN on top of the plates there.
+- **design_with_plates**: the design with each MiM capacitor's met3 plate loaded to VSS. The kit's cap_mim_m3_1 has no capacitance from its plate to substrate. Each plate's area is measured on the drawn cell (`islib.mim.draw`) and taken at 12.4 aF/µm², the area term alone of the kit's technology LEF, so the plates leave out the perimeter capacitance that Magic extracts (`doc/lna_design.md`, Input capacitance). The plates sit on the gate side of each input coupling, on X1 for C_F and on S2 for C_2, as `Lna.groups` connects them. The column "S11 with 0.2 pF" adds 0.2 pF at RFIN on top of the plates there.
 - **The S11 and NF front**: R_F's segment length at 0.51 (the least that the res_high_po array takes), 0.65, 0.8 and 1.0 µm against M1 at 41/19 and 47/22 fingers, each with its plates, with the worst corner of S11, NF, gain and supply current.
 - **Per-device shares of F - 1** at 0.2 GHz at ff_hot, the corner and frequency of the worst NF. One noise run with `pts_per_summary` keeps every generator; each device's total is added into its group (the prefix of its instance name in `cells/lna.spice`), and the groups must add up to F - 1 within 0.1 %, or the run is refused.
 - **The noise that the kit's models leave out**, as two edits of the design's netlist:
